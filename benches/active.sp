@@ -1,0 +1,35 @@
+active: supply current while sampling at 2 MS/s in range 2, schematic with estimated wire loads
+.include circuits/sh_top.spice
+
+vdd vdd 0 {vdd}
+xdut vdd 0 inp inn outp outn vcm iref clk en range ready sh_top
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+vref vref 0 {vdd}
+iiref vref iref dc 10u
+vvcm vcms 0 0.9
+rvcm vcms vcm 10
+
+vclk clks 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+rclk clks clk 50
+ven ens 0 pwl(0 0 200n 0 201n {vdd})
+ren ens en 100
+vrange ranges 0 {vdd}
+rrange ranges range 100
+
+vd vd 0 sin(0 0.275 906.25k)
+bsigp sigp 0 v=0.9+v(vd)/2
+bsign sign 0 v=0.9-v(vd)/2
+rinp sigp inp 1k
+rinn sign inn 1k
+
+.control
+save i(vdd)
+tran 1n 7.1u 0 2n
+* eight whole clock periods once ready
+meas tran iavg avg i(vdd) from=3.0005u to=7.0005u
+let idd_ua = -iavg*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,74 @@
+noise: input-referred noise of range 1, .noise of the frozen hold-phase and sample-phase networks plus kT/C of each sampling phase, an estimate on the schematic with estimated wire loads
+.param network=2
+
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+iiref vref iref dc 10u
+vvcm vcm 0 0.9
+vpd pd 0 0
+xbias vdd 0 iref pd vbp vcp vcn vbn vbcm vcmx pok sh_bias
+
+.param on1={network==1 ? vdd : 0}
+.param on2={network==2 ? vdd : 0}
+vp1 p1 0 {on1}
+vp1b p1b 0 {vdd-on1}
+vp1e p1e 0 {on1}
+vp2 p2 0 {on2}
+vp2b p2b 0 {vdd-on2}
+vp1r p1r 0 0
+vp1rb p1rb 0 {vdd}
+vp2r p2r 0 0
+vres res 0 0
+vresb resb 0 {vdd}
+
+vsigp sigp 0 dc 0.9 ac 1
+vsign sign 0 0.9
+rinp sigp inp 1k
+rinn sign inn 1k
+xarray vdd 0 inp inn outp outn sxp sxn vcm vcmx p1 p1b p1e p2 p2b p1r p1rb p2r res resb sh_array
+xota vdd 0 sxp sxn outp outn vbp vcp vcn vbn cmnet pd sh_ota
+xcmfb vdd 0 outp outn vcm vbcm cmnet p1 p1b p2 p2b res resb sh_cmfb
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+cwxp sxp 0 10f
+cwxn sxn 0 10f
+cwop outp 0 25f
+cwon outn 0 25f
+cwcm cmnet 0 5f
+
+* operating point of the capacitive nodes through 10 GH, which are open and noiseless in the band
+lsumdcp sxp vcmx 10g
+lsumdcn sxn vcmx 10g
+bcmdc cmdc 0 v=v(vbcm)+20*((v(outp)+v(outn))/2-v(vcm))
+lcmdc cmdc cmnet 10g
+
+btemp tempk 0 v=temper+273.15
+
+.control
+op
+let kelvin = v(tempk)
+set kelvin = "$&kelvin"
+noise v(outp,outn) vsigp dec 20 1k 10g
+setplot noise2
+let vn_hold = onoise_total
+set vn_hold = "$&vn_hold"
+
+alterparam network = 1
+reset
+noise v(outp,outn) vsigp dec 20 1k 10g
+setplot noise4
+let vn_sample = onoise_total
+
+* kT/C of C1 and C3 on both sides at their nominal 2 pF; gain 1 in range 1
+let ktc = 2*1.380649e-23*$kelvin/2e-12
+let vn_hold = $vn_hold
+let vn = sqrt(vn_hold^2 + vn_sample^2 + 2*ktc)
+let vn_uv = vn*1e6
+let hold_uv = vn_hold*1e6
+let sample_uv = vn_sample*1e6
+let ktc_uv = sqrt(2*ktc)*1e6
+echo "hold-phase network $&hold_uv uV, sample-phase network $&sample_uv uV, kT/C $&ktc_uv uV"
+echo "vn_uv = $&vn_uv"
+.endc
+.end

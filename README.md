@@ -1,0 +1,68 @@
+# jelsamplehold
+
+jelsamplehold is a fully differential switched-capacitor sample-and-hold for the column ADCs of image sensors, on SKY130 and simulated in ngspice. It samples at 2 MS/s from a 1.8 V supply (1.71 V to 1.89 V, -20 C to 85 C), settles to 0.1% in 200 ns into the 1 pF SAR array on each output, has a gain of 1 or 2 selected by a pin, and wakes from power-down in six clock periods.
+
+The stage is the non-resetting first-order switched-capacitor circuit of "Sample-and-Hold Circuits" (section "Closed-Loop Sample-and-Hold Circuits", Figure 20):
+
+    Vout[n] = (1 - C3/C2) Vout[n-1] + (C1/C2) Vin[n-1]
+
+With C3 equal to C2 it is a delay of one period with gain C1/C2. The output moves from the old sample to the new one in the hold phase and never returns to zero. The range pin adds a second C1 section, so that C1 = C2 in range 1 and C1 = 2 C2 in range 2.
+
+```
+            clk ──► sh_phases ──► p1 p1e p2 (and complements) ───────────────┐
+                        ▲  run, rst, rngq                                    │
+   en, clk, range ──► sh_seq ──► pd ─────────────────────────┐               │
+          pok ─────────►└──► ready                           ▼               ▼
+   iref ──► sh_bias ──► vbp vcp vcn vbn vbcm vcmx pok ──► sh_ota ◄── sh_cmfb ◄── outp/outn, vcm
+                                                   ▲ xp/xn      │ vcmfb
+   inp, inn ─(1 kOhm)─► sh_array (C1a C1b C2 C3, switches) ◄────┴─► outp, outn (1 pF each)
+```
+
+## Blocks
+
+| cell | file | contents |
+|---|---|---|
+| sh_ota | circuits/sh_ota.spice | folded-cascode OTA, pfet_01v8_lvt input pair in its own n-well, gain-boosted NMOS cascodes, tail kill device |
+| sh_cmfb | circuits/sh_cmfb.spice | switched-capacitor common-mode feedback |
+| sh_bias | circuits/sh_bias.spice | mirrors from iref, vcmx, hold caps and isolation for power-down, pok |
+| sh_array | circuits/sh_array.spice | C1a, C1b, C2 and C3 of each side from 0.5 pF cap_mim_m3_1 units, lvt transmission gates, bottom-plate sampling, reset switches (typed out by scripts/gen_array.py) |
+| sh_phases | circuits/sh_phases.spice | non-overlapping p1, p1e and p2 with complements and range-gated copies (typed out by scripts/gen_phases.py) |
+| sh_seq | circuits/sh_seq.spice | wake-up sequencer, rtl/sh_seq.sv synthesised to sky130_fd_sc_hd by scripts/synth_seq.sh and written as SPICE by scripts/seq2spice.py |
+| sh_top | circuits/sh_top.spice | the blocks connected, with estimated wire loads |
+
+## Ports of sh_top
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V nominal |
+| inp, inn | input | differential input, common mode at vcm, driven through 1 kOhm per side |
+| outp, outn | output | differential output, 1 pF per side |
+| vcm | input | 0.9 V common-mode reference |
+| iref | input | 10 uA reference current, sunk; off in power-down |
+| clk | input | 2 MHz clock, 50% duty; p1 (sample) is the low half and p2 (hold) the high half |
+| en | input | 1 runs, 0 powers down; asynchronous |
+| range | input | 0 selects gain 1, 1 selects gain 2; taken at the next falling clock edge |
+| ready | output | high while held samples are valid |
+
+The SAR array samples on the falling edge of clk and must open its switch within 5 ns of it. The output is valid from 200 ns after the rising edge until p1 starts, at least 6 ns after the falling edge at every corner. Every bench reads a held sample 5 ns after the falling edge.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands serve most work. The first simulates the whole circuit at the typical corner, and the second builds everything from source and runs the tests and the sign-off:
+
+    make main
+    make test
+
+The project needs ngspice, Yosys, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. The test command takes CI_TIME on 8 cores.
+
+Three further targets record design checks that no row of the specification covers: `make ron` (switch on-resistance at ss_cold), `make ota-op` (the OTA's operating point at each corner) and `make bias-droop` (the held bias lines over 100 us of power-down at ff_hot). doc/design_review.rst holds their figures.
+
+## Documents
+
+- doc/design_review.rst, the findings of the review of the plan and where each is covered
+- doc/design_notes.rst, the failures met while designing, with cause and fix
+- signoff/pending, every row not met and every part not built yet
