@@ -40,25 +40,44 @@ cwcm cmnet 0 5f
 * operating point of the capacitive nodes through 10 GH, which are open and noiseless in the band
 lsumdcp sxp vcmx 10g
 lsumdcn sxn vcmx 10g
-bcmdc cmdc 0 v=v(vbcm)+20*((v(outp)+v(outn))/2-v(vcm))
+* linear sources at unity common-mode gain, as the switched-capacitor loop has; a gain of 20
+* left the operating point without a solution
+ecmdc cmdc cmx outp vcm 0.5
+ecmx cmx vbcm outn vcm 0.5
 lcmdc cmdc cmnet 10g
 
 btemp tempk 0 v=temper+273.15
 
 .control
+* a failed solve must leave no figure
+let kelvin = 0
 op
 let kelvin = v(tempk)
+if kelvin < 200
+  echo "noise: no operating point"
+  quit 1
+end
 set kelvin = "$&kelvin"
 noise v(outp,outn) vsigp dec 20 1k 10g
 setplot noise2
+let vn_hold = 0
 let vn_hold = onoise_total
+if vn_hold <= 0
+  echo "noise: the hold-phase noise analysis failed"
+  quit 1
+end
 set vn_hold = "$&vn_hold"
 
 alterparam network = 1
 reset
 noise v(outp,outn) vsigp dec 20 1k 10g
 setplot noise4
+let vn_sample = 0
 let vn_sample = onoise_total
+if vn_sample <= 0
+  echo "noise: the sample-phase noise analysis failed"
+  quit 1
+end
 
 * kT/C of C1 and C3 on both sides at their nominal 2 pF; gain 1 in range 1
 let ktc = 2*1.380649e-23*$kelvin/2e-12

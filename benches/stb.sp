@@ -52,7 +52,10 @@ vinjp injp 0 dc 0 ac 0.5
 einjn injn 0 injp 0 -1
 
 * common-mode operating point set by a DC-only loop, so the AC loop through Cc can be opened at cmg
-bcmdc cmdc 0 v=v(vbcm)+20*((v(outp)+v(outn))/2-v(vcm))
+* linear sources at unity common-mode gain, as the switched-capacitor loop has; a gain of 20
+* left the operating point without a solution
+ecmdc cmdc cmx outp vcm 0.5
+ecmx cmx vbcm outn vcm 0.5
 lcmdc cmdc cmg 10k
 lcmbreak cmnet cmg 10k
 cinjc cmg injc 1m

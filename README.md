@@ -22,9 +22,9 @@ With C3 equal to C2 it is a delay of one period with gain C1/C2. The output move
 
 | cell | file | contents |
 |---|---|---|
-| sh_ota | circuits/sh_ota.spice | folded-cascode OTA, pfet_01v8_lvt input pair in its own n-well, gain-boosted NMOS cascodes, tail kill device |
+| sh_ota | circuits/sh_ota.spice | folded-cascode OTA, pfet_01v8_lvt input pair in its own n-well, resistor-degenerated NMOS sinks, gain-boosted NMOS cascodes with band-limited boosters, tail kill device |
 | sh_cmfb | circuits/sh_cmfb.spice | switched-capacitor common-mode feedback |
-| sh_bias | circuits/sh_bias.spice | mirrors from iref, vcmx, hold caps and isolation for power-down, pok |
+| sh_bias | circuits/sh_bias.spice | mirrors from iref, a degenerated replica for the OTA sinks, vcmx, hold caps and isolation for power-down, pok that also waits for the held lines |
 | sh_array | circuits/sh_array.spice | C1a, C1b, C2 and C3 of each side from 0.5 pF cap_mim_m3_1 units, lvt transmission gates, bottom-plate sampling, reset switches (typed out by scripts/gen_array.py) |
 | sh_phases | circuits/sh_phases.spice | non-overlapping p1, p1e and p2 with complements and range-gated copies (typed out by scripts/gen_phases.py) |
 | sh_seq | circuits/sh_seq.spice | wake-up sequencer, rtl/sh_seq.sv synthesised to sky130_fd_sc_hd by scripts/synth_seq.sh and written as SPICE by scripts/seq2spice.py |
