@@ -40,7 +40,7 @@ Excess noise of the load devices
 
    Attempt 2 doubled the booster and follower currents and lengthened the pair to 0.5 um. ff_hot improved, but the sample-phase network rose to 186 uVrms at ss_cold. The cause was the booster bandwidth. Above the main loop's crossover the booster noise reaches the outputs through the folding-node capacitance, and an unloaded booster passes it to several hundred MHz. 0.2 pF on each booster output brought the figures to 226, 240, 199 and 263 uVrms.
 
-   Attempt 3 widened the pair to 240/0.5 um for weak inversion, raised the sink degeneration to 0.2 V and added 0.5 pF of load on each output, which the faster pair pays for in settling. The common-mode control devices kept 2.5 kOhm, since 5 kOhm let the common mode wander at ss_cold and raised the function error there to 0.38 mV (func, ss_cold). The result is listed under the noise row in the datasheet table of the README.
+   Attempt 3 widened the pair to 240/0.5 um for weak inversion, raised the sink degeneration to 0.2 V and added 0.5 pF of load on each output, which the faster pair pays for in settling. The common-mode control devices kept 2.5 kOhm, since 5 kOhm let the common mode wander at ss_cold and raised the function error there to 0.38 mV (func, ss_cold). The figures are 205, 217, 180 and 240 uVrms at tt, ss_hot, ss_cold and ff_hot (noise, in ``make test`` on commit b9b92f6). The whole circuit draws 400 uA at tt (active), against 335 uA for the first cut.
 
 Operating point of the noise and loop decks
    After the OTA change the noise deck's operating point failed at ss_cold, and at tt the deck still printed a figure with the kT/C term read as zero. The behavioural common-mode source with a gain of 20 left Newton without a solution. It is now a pair of linear sources at unity common-mode gain, as the switched-capacitor loop has, and the noise deck stops with an error when the operating point or either noise analysis fails.

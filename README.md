@@ -18,6 +18,52 @@ With C3 equal to C2 it is a delay of one period with gain C1/C2. The output move
    inp, inn ─(1 kOhm)─► sh_array (C1a C1b C2 C3, switches) ◄────┴─► outp, outn (1 pF each)
 ```
 
+## Results
+
+Every figure below comes from `make test` run by .ci/run in a fresh clone of commit b9b92f6, on the schematic with estimated wire loads (build/signoff/samplehold/spec/values.csv of that run). Each entry is the worst case at that corner over both ranges where the row has them. The verdict of that run is SIGNOFF OPEN. The rows left without a figure belong to parts not built yet, which stand in signoff/pending. The stretch rows gate nothing, and those of SFDR and noise are missed at some corners.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|---|
+| function_tt | ≤ 1.2 | mV | 0.0169 |  |  |  | func |
+| function | ≤ 1.2 | mV | 0.0169 | 0.074 | 0.0123 | 0.00911 | func |
+| settling | ≤ 1.2 | mV | 0.0745 | 0.255 | 0.316 | 0.14 | settle |
+| sfdr | ≥ 60 | dBc | 78.0 | 62.1 | 71.6 | 99.4 | sfdr |
+| sfdr_stretch | ≥ 66 (stretch) | dBc | 78.0 | 62.1 | 71.6 | 99.4 | sfdr |
+| gain_ratio | ≥ 1.99 and ≤ 2.01 |  | 1.9997 to 2.0001 (20 samples) |  |  |  | ratio |
+| offset | reported (stretch) | mV | σ 5.244 (20 samples) |  |  |  | ratio |
+| wake_ready | ≤ 3 | us | 1.99 | 1.99 | 1.99 | 1.99 | wake |
+| wake_error | ≤ 1.2 | mV | 0.0101 | 0.009 | 0.011 | 0.0107 | wake |
+| pd_current | ≤ 1 | uA | 0.0158 | 0.0127 | 0.0149 | 0.0504 | pd |
+| active_current | ≤ 700 | uA | 400 |  |  |  | active |
+| noise | ≤ 250 | uVrms | 205 | 180 | 217 | 240 | noise |
+| noise_stretch | ≤ 180 (stretch) | uVrms | 205 | 180 | 217 | 240 | noise |
+| phase_margin | ≥ 60 | deg | 92.0 | 95.0 | 93.4 | 89.2 | stb |
+| cm_phase_margin | ≥ 45 | deg | 89.6 | 89.9 | 89.7 | 89.4 | stb |
+| startup | ≤ 10 | us | 2.006 | 3.006 | 2.506 | 3.506 | start |
+| gain_range1 | ≥ 0.99 and ≤ 1.01 |  | 1.0001 | 0.9998 | 1.0001 | 1.0001 | func |
+| gain_range2 | ≥ 1.98 and ≤ 2.02 |  | 2.0002 | 1.9993 | 2.0000 | 2.0001 | func |
+| settling_mismatch | ≤ 1.2 | mV |  |  | worst 0.682 of 40 samples |  | settle |
+| hold_window | ≥ 6 | ns | 8.148 | 11.0 | 11.5 | 6.74 | phases |
+| hold_start | ≤ 5 | ns | 3.864 | 4.896 | 4.928 | 3.238 | phases |
+| non_overlap | ≥ 2 | ns | 2.57 | 3.42 | 3.163 | 2.059 | phases |
+| non_overlap_fall | ≥ 2 | ns | 7.513 | 10.2 | 10.7 | 6.205 | phases |
+| early_phase_lead | ≥ 1 | ns | 1.122 | 1.253 | 1.541 | 1.061 | phases |
+| ready_valid | ≤ 0 |  | 0 | 0 | 0 | 0 | start |
+| model_agreement, model_pole | ≤ 1.5 mVrms, ≤ 0.005 | | not built yet | | | | model |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | | not built yet | | | | logic |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | | not built yet | | | | flow |
+
+## Use
+
+Two commands serve most work. The first simulates the whole circuit at the typical corner, and the second builds everything from source and runs the tests and the sign-off:
+
+    make main
+    make test
+
+The project needs ngspice, Yosys, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. The test command took 1355 s (23 minutes) on 8 cores in that run.
+
+Three further targets record design checks that no row of the specification covers: `make ron` (switch on-resistance at ss_cold), `make ota-op` (the OTA's operating point at each corner) and `make bias-droop` (the held bias lines over 100 us of power-down at ff_hot). doc/design_review.rst holds their figures.
+
 ## Blocks
 
 | cell | file | contents |
@@ -45,21 +91,6 @@ With C3 equal to C2 it is a delay of one period with gain C1/C2. The output move
 | ready | output | high while held samples are valid |
 
 The SAR array samples on the falling edge of clk and must open its switch within 5 ns of it. The output is valid from 200 ns after the rising edge until p1 starts, at least 6 ns after the falling edge at every corner. Every bench reads a held sample 5 ns after the falling edge.
-
-## Results
-
-RESULTS_TABLE
-
-## Use
-
-Two commands serve most work. The first simulates the whole circuit at the typical corner, and the second builds everything from source and runs the tests and the sign-off:
-
-    make main
-    make test
-
-The project needs ngspice, Yosys, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. The test command takes CI_TIME on 8 cores.
-
-Three further targets record design checks that no row of the specification covers: `make ron` (switch on-resistance at ss_cold), `make ota-op` (the OTA's operating point at each corner) and `make bias-droop` (the held bias lines over 100 us of power-down at ff_hot). doc/design_review.rst holds their figures.
 
 ## Documents
 
