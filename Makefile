@@ -2,8 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/samplehold.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists netlist-check seq seq-check pytest signoff test main ron ota-op bias-droop clean
+.PHONY: all netlists netlist-check seq seq-check layout layout-png pytest signoff test main crossings ron ota-op offset bias-droop clean
 
 GENERATED := sh_array sh_phases
 
@@ -38,6 +40,19 @@ seq-check: build/seq/sh_seq.spice
 	cmp build/seq/sh_seq.spice circuits/sh_seq.spice || \
 		{ echo "circuits/sh_seq.spice is stale: run make seq"; exit 1; }
 
+# layout of the core, drawn by its script; the gds is never committed
+build/layout/sh_core.gds: layout/sh_core.tcl
+	rm -rf build/layout
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sh_core.tcl < /dev/null > magic.log 2>&1 || \
+		{ tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "layout/sh_core.tcl wrote no gds"; exit 1; }
+
+layout: build/layout/sh_core.gds
+
+layout-png: build/layout/sh_core.gds
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< doc/sh_core_layout.png
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -49,8 +64,8 @@ signoff:
 	done
 
 test:
-	rm -rf build/seq build/netlists
-	$(MAKE) netlist-check seq-check
+	rm -rf build/seq build/netlists build/layout
+	$(MAKE) netlist-check seq-check layout
 	$(MAKE) pytest
 	$(MAKE) signoff
 
@@ -58,12 +73,19 @@ test:
 main: seq-check
 	signoff sim $(CONFIG) func --corner tt
 
+# each block's shortest bench at the crossings of the ranges, tabled in doc/crossings.rst
+crossings: layout
+	$(PYTHON) scripts/crossings.py
+
 # design review records
 ron:
 	signoff sim $(CONFIG) ron --corner ss_cold
 
 ota-op:
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) ota_op --corner $$corner || exit 1; done
+
+offset:
+	signoff sim $(CONFIG) offset --corner tt --samples 20 --schematic
 
 bias-droop:
 	signoff sim $(CONFIG) bias_droop --corner ff_hot

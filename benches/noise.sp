@@ -1,4 +1,4 @@
-noise: input-referred noise of range 1, .noise of the frozen hold-phase and sample-phase networks plus kT/C of each sampling phase, an estimate on the schematic with estimated wire loads
+noise: input-referred noise of range 1, .noise of the frozen hold-phase and sample-phase networks plus kT/C of each sampling phase, an estimate on the core as listed in the configuration
 .param network=2
 
 vdd vdd 0 {vdd}
@@ -25,17 +25,13 @@ vsigp sigp 0 dc 0.9 ac 1
 vsign sign 0 0.9
 rinp sigp inp 1k
 rinn sign inn 1k
-xarray vdd 0 inp inn outp outn sxp sxn vcm vcmx p1 p1b p1e p2 p2b p1r p1rb p2r res resb sh_array
-xota vdd 0 sxp sxn outp outn vbp vcp vcn vbn cmnet pd sh_ota
-xcmfb vdd 0 outp outn vcm vbcm cmnet p1 p1b p2 p2b res resb sh_cmfb
+xcore vdd 0 inp inn outp outn sxp sxn cmnet vcm vcmx vbp vcp vcn vbn vbcm pd p1 p1b p1e p2 p2b p1r p1rb p2r res resb sh_core
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-cwxp sxp 0 10f
-cwxn sxn 0 10f
+* estimated wire loads to the adc
 cwop outp 0 25f
 cwon outn 0 25f
-cwcm cmnet 0 5f
 
 * operating point of the capacitive nodes through 10 GH, which are open and noiseless in the band
 lsumdcp sxp vcmx 10g

@@ -29,7 +29,10 @@ let worst = 1e3
 * operating point with the outputs at 0.9 V
 op
 let tail = v(vdd) - v(xota.td)
-let gm = 1e3*@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+  let gm = gm + 1e3*@m.xota.xm1_{$k}.msky130_fd_pr__pfet_01v8_lvt[gm]
+end
 let cm = (v(outp) + v(outn))/2
 let xcm = (v(xp) + v(xn))/2
 let fold = v(xota.fp)

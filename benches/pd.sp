@@ -26,7 +26,7 @@ rinn sign inn 1k
 
 .control
 save i(vdd)
-tran 2n 23u 0 5n
+tran 2n 23u 0 20n
 * twenty whole clock periods, 10 us after entry
 meas tran iavg avg i(vdd) from=13u to=23u
 let idd_ua = -iavg*1e6

@@ -1,7 +1,7 @@
-* sh_phases with sh_array as load: simulates the schematic of both blocks
+* sh_phases loaded by sh_core and the estimated wire loads of sh_top between them
 vdd vdd 0 {vdd}
 vphases vdd vddphases 0
-varray vdd vddarray 0
+vcore vdd vddcore 0
 
 * clock with real edges, run falls after three periods
 vclock clksrc 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
@@ -10,7 +10,7 @@ vrun run 0 pwl(0 {vdd} 1600n {vdd} 1601n 0)
 vrange rngq 0 {vdd}
 vreset rst 0 0
 
-* array terminals held at their operating levels
+* core terminals held at their operating levels, the ota off
 vcm vcm 0 0.9
 vcmx vcmx 0 0.5
 vinp inp 0 1.2
@@ -19,12 +19,31 @@ voutp outp 0 1.1
 voutn outn 0 0.7
 vxp xp 0 0.5
 vxn xn 0 0.5
+vcmfb vcmfb 0 0.6
+vbcm vbcm 0 0.6
+vbp vbp 0 {vdd}
+vcp vcp 0 {vdd}
+vcn vcn 0 0
+vbn vbn 0 0
+vpd pd 0 {vdd}
 
 xphases vddphases 0 clk run rngq rst p1 p1b p1e p2 p2b p1r p1rb p2r res resb sh_phases
-xarray vddarray 0 inp inn outp outn xp xn vcm vcmx p1 p1b p1e p2 p2b p1r p1rb p2r res resb sh_array
+xcore vddcore 0 inp inn outp outn xp xn vcmfb vcm vcmx vbp vcp vcn vbn vbcm pd p1 p1b p1e p2 p2b p1r p1rb p2r res resb sh_core
+
+* wire loads between the blocks, as in sh_top
+cwp1 p1 0 40f
+cwp1b p1b 0 40f
+cwp1e p1e 0 40f
+cwp2 p2 0 40f
+cwp2b p2b 0 40f
+cwp1r p1r 0 20f
+cwp1rb p1rb 0 20f
+cwp2r p2r 0 20f
+cwres res 0 30f
+cwresb resb 0 30f
 
 .control
-save vdd clk p1 p1b p1e p2 p2b p1r p1rb p2r vphases#branch vdd#branch varray#branch
+save vdd clk p1 p1b p1e p2 p2b p1r p1rb p2r vphases#branch vdd#branch vcore#branch
 tran 20p 3100n 0 50p
 
 * second period, clock rises at 750 ns and falls at 1000 ns

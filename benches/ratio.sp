@@ -32,7 +32,7 @@ rinn sign inn 1k
 
 .control
 save v(clk) v(outp) v(outn)
-tran 1n 8.6u 0 2n
+tran 1n 8.6u 0 5n
 let vout = v(outp) - v(outn)
 
 * held samples 5 ns after the clock falls

@@ -27,7 +27,7 @@ rinn sign inn 1k
 
 .control
 save v(clk) v(vd) v(outp) v(outn) v(range)
-tran 1n 36.1u 0 2n
+tran 1n 36.1u 0 5n
 let vclk = v(clk)
 let vin = v(vd)
 let vout = v(outp) - v(outn)

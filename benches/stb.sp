@@ -1,4 +1,4 @@
-stb: loop gains of the frozen hold-phase and sample-phase networks, schematic with estimated wire loads
+stb: loop gains of the frozen hold-phase and sample-phase networks, the core opened at the ota's gates by benches/stb.py
 .param network=2
 
 vdd vdd 0 {vdd}
@@ -27,18 +27,13 @@ vsigp sigp 0 0.9
 vsign sign 0 0.9
 rinp sigp inp 1k
 rinn sign inn 1k
-xarray vdd 0 inp inn outp outn sxp sxn vcm vcmx p1 p1b p1e p2 p2b p1r p1rb p2r res resb sh_array
-xota vdd 0 xgp xgn outp outn vbp vcp vcn vbn cmg pd sh_ota
-xcmfb vdd 0 outp outn vcm vbcm cmnet p1 p1b p2 p2b res resb sh_cmfb
+xcore vdd 0 inp inn outp outn sxp sxn cmnet vcm vcmx vbp vcp vcn vbn vbcm pd p1 p1b p1e p2 p2b p1r p1rb p2r res resb xgp xgn cmg sh_core_open
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* estimated wire loads as in sh_top
-cwxp sxp 0 10f
-cwxn sxn 0 10f
+* estimated wire loads to the adc
 cwop outp 0 25f
 cwon outn 0 25f
-cwcm cmnet 0 5f
 
 * loop breaks: closed at DC through 10 kH, open above 100 kHz, driven through 1 mF
 * larger values leave the AC matrix badly conditioned and the loop gain ragged
@@ -62,6 +57,8 @@ cinjc cmg injc 1m
 vinjc injc 0 dc 0 ac 1
 
 .control
+set num_threads=1
+
 * sample-phase network first, then hold phase
 alterparam network = 1
 reset

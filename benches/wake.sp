@@ -27,7 +27,7 @@ rinn sign inn 1k
 
 .control
 save v(clk) v(outp) v(outn) v(ready) v(en)
-tran 2n 113.6u 0 5n
+tran 2n 113.6u 0 50n
 let vout = v(outp) - v(outn)
 
 meas tran ready_at when v(ready)=0.9 rise=2

@@ -3,16 +3,11 @@
 xseq vdd vss clk en pok range ready pd rst run rngq sh_seq
 xphases vdd vss clk run rngq rst p1 p1b p1e p2 p2b p1r p1rb p2r res resb sh_phases
 xbias vdd vss iref pd vbp vcp vcn vbn vbcm vcmx pok sh_bias
-xota vdd vss xp xn outp outn vbp vcp vcn vbn vcmfb pd sh_ota
-xcmfb vdd vss outp outn vcm vbcm vcmfb p1 p1b p2 p2b res resb sh_cmfb
-xarray vdd vss inp inn outp outn xp xn vcm vcmx p1 p1b p1e p2 p2b p1r p1rb p2r res resb sh_array
+xcore vdd vss inp inn outp outn xp xn vcmfb vcm vcmx vbp vcp vcn vbn vbcm pd p1 p1b p1e p2 p2b p1r p1rb p2r res resb sh_core
 
 * estimated wire loads between blocks
-cw_xp xp vss 10f
-cw_xn xn vss 10f
 cw_outp outp vss 25f
 cw_outn outn vss 25f
-cw_vcmfb vcmfb vss 5f
 cw_vcmx vcmx vss 30f
 cw_vcm vcm vss 40f
 cw_p1 p1 vss 40f

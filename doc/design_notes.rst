@@ -9,11 +9,23 @@ Phase generator
 Clock edge to p2 missed 5 ns
    The first generator used long-channel inverter chains for the p1e lead and the non-overlap, and reached 5.35 ns from the rising clock edge to p2 at ss_hot (phases, ss_hot). Every delay there is 1.45 to 1.65 times longer than at ff_hot, and the three intervals sit in series. p1e is now cleared by clk in one gate, and both intervals come from the ramps of the p1 and p2 lines themselves, which spread by only about 1.4. Both are set just above their floors at ff_hot, giving 4.93 ns at ss_hot.
 
+Clock edge to p2 pulled against the non-overlap
+   The p1e lead and most of the non-overlap came from weak drivers ramping p1 and p2, and p2 waited for p1 to fall below the NMOS threshold. These ramps were 1.5 to 1.8 times slower at ss than at ff_hot, and the wider input gates made them heavier. The phases bench had also loaded the generator with the array alone. Loaded as in sh_top, with its estimated wire loads and the CMFB's switches, clk to p2 reached 6.3 ns at ss_cold, and with the drawn core's wiring 8.8 ns (phases). Retuning the ramps could meet 5 ns at ss_cold and 2 ns of non-overlap at ff_hot only with 0.03 ns and 0.1 ns to spare. The end of p1 and the start of p2 are now each timed from sample by a high-resistance poly resistor into a gate capacitor. Each RC node is read by a wide NMOS against a PMOS that sample switches on, and the read point near the NMOS threshold, which is higher at the slow corners, shortens the delay there. p2 is timed from the clock and no longer waits for p1, and the p1-low gate remains only as an interlock. The drivers of p1 and p2 are now strong. On the extracted core clk to p2 is 3.95 to 4.56 ns, the non-overlap at least 2.52 ns and the p1e lead at least 1.14 ns over the four corners (phases). With 40% more load on every line, on the schematic core, the figures were 4.49 ns, 2.42 ns and 1.19 ns. Idle current in power-down rose from 1.6 to 2.7 nA (phases, ff_hot). The drivers now switch a few mA in about 0.15 ns, so sh_phases will need supply routing of its own when it is drawn.
+
+Phase timing at the crossings of the ranges
+   The RC delay that starts p2 was read by a wide NMOS near its threshold, sized so that the resistor corner and the process corner cancel. That holds only where they move together, as at the four sign-off corners (ss with res high, ff with res low). At the crossings hold_start reached 5.047 ns at ff_hot_rchigh and non_overlap fell to 1.897 ns at ss_cold_rclow (phases, benches/crossings.toml). The delay is now read by an inverter near mid supply, and two thirds of its load is a PMOS gate that joins only below vdd less its threshold, which lengthens the fast corners against the slower gates that follow. Over the four corners and the seven crossings hold_start is 3.62 to 4.73 ns (worst at ff_hot_rchigh), non_overlap at least 2.21 ns (ff_lowv_hot), early_phase_lead at least 1.13 ns, non_overlap_fall at least 6.84 ns and hold_window at least 7.49 ns (phases, extracted core). The resistor spread alone is about 1.4 between ff_hot_rchigh and ss_cold_rclow, which is what limits the margin.
+
 Power-down current of the drivers
    A pfet_01v8 at L of 0.15 um leaks about 44 nA/um at ff_hot, and the idle drivers drew 618 nA with run low (phases, ff_hot). Every PMOS of sh_phases is now at L of 0.25 um or more, and the figure fell to 1.7 nA.
 
 Capacitor array
 ---------------
+
+Tracking distortion at ss_cold
+   SFDR was 62.4 dBc at ss_cold, 2.4 dB from the limit and short of the 66 dBc stretch row, with HD3 as the largest spur. A sweep of the tone separated the two suspects. HD3 was -62.4 dBc at bin 29 (906 kHz) and -83.2 dBc at bin 3 (94 kHz), which is the 19.7 dB that a tracking delay predicts for that frequency ratio, while a static error of the OTA's output swing would not depend on frequency. Halving the amplitude lowered HD3 by 8.3 dB. The on-resistance of the 10/32 um input gate peaked at 452 Ohm at mid-scale and fell to 248 Ohm at both ends (ss_cold), because both lvt devices are near threshold at 0.9 V and 1.71 V. The symmetric peak delays the tracking of C1 by a signal-dependent amount of about 0.4 ns, and differentially that is a cubic error. Doubling both widths gave 67.1 dBc, and three times the widths (30/96 um, 82 to 150 Ohm) gave 68.7 dBc on the schematic. The remaining 0.07 mV of HD3 does not scale with the gate width and comes mostly from the gates' junction capacitance on the inputs. The wider gates load p1, p1b, p1r and p1rb, so their drivers in sh_phases were scaled with the load (sfdr_diag sweep and sfdr, ss_cold, ``signoff sim`` on the schematic). On the extracted core SFDR is 68.6 dBc at ss_cold and 73.7 dBc at ss_hot (sfdr, ``signoff sim``).
+
+Memory term from the drawn wiring
+   On the extracted core the first sample after a full step in range 2 kept about 0.5 mV of the old one, and settling in range 2 missed 1.2 mV at ss_cold and ss_hot (1.43 and 1.39 mV, settle). Summed by charge conservation over every capacitance of the extracted netlist, C2 and C3 differed by 0.91 fF in range 2 and 0.05 fF in range 1. Each MIM unit's metal4 bottom-plate strap lay 2.9 um from the next unit's top plate with nothing between them, about 0.4 fF a pair, and the outp riser ran under xn's own metal5 line at the top edge. In range 1 the two nearly cancelled, and in range 2 C1b's top plates added 0.87 fF towards outp. Grounded metal4 shields now fill the column gaps, and each output rises in a gap of its own, midway between the summing lines. C2 and C3 now differ by 0.04 fF in range 2 and 0.07 fF in range 1, and the core's own bench reads 0.21, 0.93, 0.70 and 0.30 mV at tt, ss_cold, ss_hot and ff_hot, against 0.74, 1.41, 1.16 and 0.91 mV before (core_step, extracted). A shield across each row gap took the last 0.04 fF away but added 55 fF of ground load to each summing node, and was left out.
 
 Summing-node switch too slow
    A 6 um plate switch gave a p2 time constant of 2.02 ns on C1 at ss_cold, against 2 ns (ron, ss_cold). The switch is now 8 um wide, giving 1.81 ns.
@@ -23,6 +35,9 @@ Input gate variation
 
 Operational amplifier
 ---------------------
+
+Offset from the sink resistors
+   The untrimmed offset rose with the degenerated sinks. ``make offset`` runs the OTA in a DC loop over 20 fixed-seed samples at tt and refers the threshold and resistor differences of each matched group to the input through the current that they move. With the 1 um wide degeneration resistors the input-referred sigma was 2.13 mV. The two largest contributors were the input pair (1.67 mV) and the sink degeneration resistors (1.40 mV), whose 1 x 4.43 um units draw about 2% of mismatch. Every resistor of the core had to move to a width that Magic draws, and the sink resistors took the widest, 5.73 x 30.8 um, with the bias replica built from eleven of the same units. Their share fell to 0.18 mV and the sigma to 1.48 mV, with the pair (1.67 mV) and the PMOS sources (0.35 mV) now the largest. The pair could take more area only at the cost of summing-node capacitance, which settling and noise pay for, so it was left as it is. Once sh_ota was written as its drawn units, which draw their own mismatch, ``make offset`` gave 1.05 mV, with the pair (1.12 mV), the sources (0.31 mV) and the sink resistors (0.30 mV) the largest shares.
 
 DC gain short of 75 dB
    The plain folded cascode reached 63 to 68 dB over the corners. The input pair's drain conductance leaves about 10 kOhm at each folding node, so the NMOS cascodes were not enough. They are now gain-boosted.
@@ -41,6 +56,9 @@ Excess noise of the load devices
    Attempt 2 doubled the booster and follower currents and lengthened the pair to 0.5 um. ff_hot improved, but the sample-phase network rose to 186 uVrms at ss_cold. The cause was the booster bandwidth. Above the main loop's crossover the booster noise reaches the outputs through the folding-node capacitance, and an unloaded booster passes it to several hundred MHz. 0.2 pF on each booster output brought the figures to 226, 240, 199 and 263 uVrms.
 
    Attempt 3 widened the pair to 240/0.5 um for weak inversion, raised the sink degeneration to 0.2 V and added 0.5 pF of load on each output, which the faster pair pays for in settling. The common-mode control devices kept 2.5 kOhm, since 5 kOhm let the common mode wander at ss_cold and raised the function error there to 0.38 mV (func, ss_cold). The figures are 205, 217, 180 and 240 uVrms at tt, ss_hot, ss_cold and ff_hot (noise, in ``make test`` on commit b9b92f6). The whole circuit draws 400 uA at tt (active), against 335 uA for the first cut.
+
+Output common mode on the drawn core
+   On the extracted core the output common mode crept to 1.031 V at ss_cold and 1.073 V at fs_cold over about 10 us, where the schematic settled at 0.941 V, and start-up took 8.0 us and 10.0055 us against 10 (start). Written in its drawn units with the old resistors, the schematic still settled at 0.939 V, so the kit's width-dependent threshold shift was not the cause. The OTA's resistors are drawn as series segments (the sink resistor as two 5.73 x 15.4 um pieces, the control resistor as two 1.41 x 4.82 um, the booster tail as four 0.69 x 9.68 um), and each segment adds a head resistance: 4%, 11% and 8.5% above the single resistors of the schematic, which the bias replicas did not have. LVS compares no resistor bodies, so it did not see this. The sinks lost current, vcmfb rose to about 0.87 V at ss_cold, and there the CMFB's NMOS refresh switches barely conduct, so the charge of the sense caps drifted. The schematic with the drawn segments reproduced the extraction (1.021 V, 7.5 us). sh_ota is now written as its drawn units and segments, each replica of sh_bias is built from the same units and segments, the sinks take 116 uA at tt and vbcm is trimmed for 0.9 V there. The output common mode settles at 0.895, 0.943, 0.889 and 0.843 V at tt, ss_cold, ss_hot and ff_hot, between 0.846 and 1.009 V at the crossings, and start-up takes at most 8.0 us, at fs_cold (start, extracted core). fs_cold still drifts, because its vcmfb stays near where the refresh switches weaken. Refresh switches that conduct there, as transmission gates or lvt devices, would need the array part to be redrawn and were left for later.
 
 Operating point of the noise and loop decks
    After the OTA change the noise deck's operating point failed at ss_cold, and at tt the deck still printed a figure with the kT/C term read as zero. The behavioural common-mode source with a gain of 20 left Newton without a solution. It is now a pair of linear sources at unity common-mode gain, as the switched-capacitor loop has, and the noise deck stops with an error when the operating point or either noise analysis fails.
@@ -63,6 +81,9 @@ Slow sink gate at ss_cold start-up
 Slow cascode gate after power-down
    10 uA alone took about 0.4 us to pull the OTA cascode gates down from vdd after power-down. A 4 uA branch now helps from the end of power-down until pok.
 
+First sample after a cold enable
+   After a long power-down the hold caps of vbp and vbn leak towards vss, and the operating point with enable low put them at 4 mV and 0 V. The replica behind pok sees vbp only from above, so reset was released at 1.5 us with vbp 61 mV and vbn 40 mV low. The output common mode moves about 16 mV for each mV of vbp, and it stood at 1.23 V 200 ns into the first sample that ready marked. That sample was 16.1 mV off its settled value for a full-scale input (first, ss_hot, schematic). A second replica without a cascode now holds pok until vbp is within about 25 mV of its final value from below. Reset is then released with vbp 1.4 mV low, and the worst marked sample is 0.105 mV off at ss_hot and 0.158 mV at ss_cold on the schematic (first, every corner, both signs), and 0.207 mV at ss_hot on the extracted core. After 100 us of power-down the lines are held, and ready still comes 1.99 us after enable (wake). After a cold enable the first marked sample now comes 3.3 us after enable at ss_hot, against 1.8 us before. vbn is not watched. It is the slower line at ss_cold, 3.2 mV low at the release, which costs nothing at any corner.
+
 Benches
 -------
 
@@ -74,6 +95,18 @@ Measures on an unsaved difference
 
 Noise source without an AC value
    .noise aborted because its input source had no AC value, and the operating point then failed to converge. The source now has ``ac 1``.
+
+Loop gain of a drawn core
+   The stb deck opened the loops between the array's summing nodes and the OTA's gates, which were separate instances. In the drawn core they are one extracted net. benches/stb.py now writes a copy of the core's netlist in which every MOS gate on xp, xn and vcmfb moves to a new net, and the AC deck closes those nets at DC through the same 10 kH inductors. In a netlist with sh_ota below sh_core, a port of sh_ota that reaches only gates moves as a whole. The phase margin on the extracted core is 88.8 degrees at worst (stb, ff_hot).
+
+Circuit fault without reach
+   The planted fault that made C3 sample its own output patched scripts/gen_array.py. With the core drawn, the array is simulated from its extraction, so the patch could only break LVS and never reach a bench. The circuit fault is now a slip in sh_top, where p1r and p2r are crossed at the core, and it is caught by gain_range2 (0.954, func at tt). The layout has its own fault.
+
+Time steps of the long transients
+   With the extracted core a whole-circuit transient runs about three times longer than on the schematic, mostly because the common-centroid layout splits the OTA and the switches into 345 transistor units. The largest time step of the benches was raised where the error control keeps the figures. The cap went from 5 ns to 50 ns in wake, 1 ns to 5 ns in settle, and 2 ns to 5 ns in func and sfdr. Each figure moved by less than 2 uV: wake at tt gave 0.0081 mV against 0.0095 mV and 118 s against 188 s, settle at tt in range 2 gave 0.0353 mV against 0.0369 mV, func at tt gave 0.2983 mV both times, and sfdr at ss_cold gave 68.58 dBc against 68.57 dBc (``signoff sim``).
+
+Offset deck without the bias block
+   Under mismatch the operating point of sh_bias with enable high failed in a third of the samples once pok gained its second replica, while every whole-circuit bench starts with enable low and converges. The offset deck, which only splits the OTA's own offset, now drives the bias lines from sources at the values that sh_bias gives at tt.
 
 Parallel runs of one bench
    Two ``signoff sim`` runs of the same bench share a run folder and the second stops. Runs side by side need ``--out``.

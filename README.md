@@ -60,9 +60,11 @@ Two commands serve most work. The first simulates the whole circuit at the typic
     make main
     make test
 
-The project needs ngspice, Yosys, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. The test command took 1355 s (23 minutes) on 8 cores in that run.
+The project needs ngspice, Yosys, Magic, Netgen and KLayout, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. `make test` runs `signoff run` on both configurations: signoff/samplehold.toml holds every row of the specification on the whole circuit, and signoff/core.toml holds the drawn core to DRC in Magic and KLayout, LVS, extraction and a row of its own. CI_TIME_SENTENCE
 
-Three further targets record design checks that no row of the specification covers: `make ron` (switch on-resistance at ss_cold), `make ota-op` (the OTA's operating point at each corner) and `make bias-droop` (the held bias lines over 100 us of power-down at ff_hot). doc/design_review.rst holds their figures.
+`make layout` draws the core into build/layout/sh_core.gds from layout/sh_core.tcl, and `make layout-png` redraws doc/sh_core_layout.png from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst.
+
+Four further targets record design checks that no row of the specification covers: `make ron` (switch on-resistance at ss_cold), `make ota-op` (the OTA's operating point at each corner), `make offset` (the share of each matched group of the OTA in its offset, over 20 fixed-seed samples at tt) and `make bias-droop` (the held bias lines over 100 us of power-down at ff_hot). doc/design_review.rst holds their figures. These four simulate the schematic.
 
 ## Blocks
 
@@ -72,9 +74,10 @@ Three further targets record design checks that no row of the specification cove
 | sh_cmfb | circuits/sh_cmfb.spice | switched-capacitor common-mode feedback |
 | sh_bias | circuits/sh_bias.spice | mirrors from iref, a degenerated replica for the OTA sinks, vcmx, hold caps and isolation for power-down, pok that also waits for the held lines |
 | sh_array | circuits/sh_array.spice | C1a, C1b, C2 and C3 of each side from 0.5 pF cap_mim_m3_1 units, lvt transmission gates, bottom-plate sampling, reset switches (typed out by scripts/gen_array.py) |
+| sh_core | circuits/sh_core.spice, layout/sh_core.tcl | sh_ota, sh_cmfb and sh_array as one drawn cell, which every bench simulates from its extraction |
 | sh_phases | circuits/sh_phases.spice | non-overlapping p1, p1e and p2 with complements and range-gated copies (typed out by scripts/gen_phases.py) |
 | sh_seq | circuits/sh_seq.spice | wake-up sequencer, rtl/sh_seq.sv synthesised to sky130_fd_sc_hd by scripts/synth_seq.sh and written as SPICE by scripts/seq2spice.py |
-| sh_top | circuits/sh_top.spice | the blocks connected, with estimated wire loads |
+| sh_top | circuits/sh_top.spice | the blocks connected, with estimated wire loads between sh_core and the blocks that are not drawn |
 
 ## Ports of sh_top
 
@@ -92,8 +95,17 @@ Three further targets record design checks that no row of the specification cove
 
 The SAR array samples on the falling edge of clk and must open its switch within 5 ns of it. The output is valid from 200 ns after the rising edge until p1 starts, at least 6 ns after the falling edge at every corner. Every bench reads a held sample 5 ns after the falling edge.
 
+## Layout of the core
+
+layout/sh_core.tcl draws the core with the PDK's device generators in Magic. The OTA sits above the capacitor array and both are mirrored about one vertical axis, the half that drives outp on the left. The 32 capacitor units form an 8 by 4 common-centroid array inside a ring of 28 grounded dummies, with C1a, C1b, C2 and C3 of each side on one centroid and C2 and C3 alternating in the middle columns. The plate and reset switches sit in a row above the array and the input, output and CMFB switches in rows below it, with the bottom-plate buses below the array and the top-plate buses above it. Grounded metal4 strips in the column gaps keep each unit's bottom-plate strap away from its neighbour's top plate, so that the wiring adds equally to C2 and C3. The summing nodes run on short mirrored lines at the array's top edge and cross the phase lines only at right angles on metal5, with under 0.5 fF to any of them. The input pair is one row of 2-finger units in a common-centroid pattern with dummies at both ends, in its own n-well, and the sources, sinks, cascodes and control devices are interdigitated in matched pairs. Both parts meet at five metal3 jumpers (outp, xn, vcmfb, xp, outn), and vdd and vss are strapped on metal2 outside the array.
+
+![layout of sh_core](doc/sh_core_layout.png)
+
+The extracted netlist carries capacitance only. Common-centroid units make 345 transistor instances where the schematic has about 90, so a whole-circuit transient on the extracted core runs about three times longer than on the schematic.
+
 ## Documents
 
 - doc/design_review.rst, the findings of the review of the plan and where each is covered
 - doc/design_notes.rst, the failures met while designing, with cause and fix
+- doc/crossings.rst, each block's shortest bench at the crossings of the ranges
 - signoff/pending, every row not met and every part not built yet
