@@ -106,24 +106,24 @@ The first cut was reviewed on its simulated waveforms before the core was drawn.
    * - 1
      - Ready marks a sample that has not settled. After a cold enable with a full-scale input the first marked sample was 16.1 mV from its settled value 200 ns into its hold phase at ss_hot (first). The operating point with enable low leaves the hold caps near vss, and the power-good replica watched vbp only from above, so reset was released with vbp 61 mV and vbn 40 mV low, and the output common mode stood 0.3 V high.
      - A second replica in sh_bias, without a cascode, holds pok low until vbp is within about 25 mV of its final value from below. After a cold enable the first marked sample now comes 3.3 us after enable at ss_hot. After 100 us of power-down the held lines pass at once, and ready comes 1.99 us after enable.
-     - row first_sample of the project's configuration, both signs at every corner, after a cold enable and after 100 us of power-down: FIRST_FIGURES
+     - row first_sample of the project's configuration, both signs at every corner, after a cold enable and after 100 us of power-down: 0.84, 0.78, 0.10 and 0.20 mV at tt, ss_cold, ss_hot and ff_hot on the extracted core (CI of be12da6)
    * - 2
      - SFDR had 2.1 dB of margin at ss_cold (62.1 dBc). A sweep of the tone frequency put HD3 at -62.4 dBc at bin 29 and -83.2 dBc at bin 3, so the cause was the signal-dependent tracking delay of the input gates, whose on-resistance peaked at 452 Ohm at mid-scale, and not the output swing of the OTA.
      - Input gates three times wider (30/96 um, 82 to 150 Ohm at ss_cold), with the p1 and p1r drivers scaled to the new load.
-     - sfdr on the extracted core: SFDR_FIGURES. The stretch row sfdr_stretch of 66 dBc is SFDR_STRETCH
+     - sfdr on the extracted core: 71.3, 68.4, 73.6 and 89.7 dBc at tt, ss_cold, ss_hot and ff_hot (CI of be12da6). The stretch row sfdr_stretch of 66 dBc is met at every corner
    * - 3
      - Untrimmed offset sigma rose to 5.2 mV with the degenerated sinks.
      - ``make offset`` (20 fixed-seed samples at tt) named the two largest contributors: the input pair (1.67 mV input-referred) and the 1 um wide sink degeneration resistors (1.40 mV). The resistors are now 5.73 um wide, with 0.18 mV, and the input-referred sigma fell from 2.13 mV to 1.48 mV.
-     - row offset (reported): OFFSET_FIGURES
+     - row offset (reported): sigma 2.13 mV at the output over 20 fixed-seed samples, against 5.24 mV before (CI of be12da6)
    * - 4
      - Magic draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and every resistor of the OTA was 1 um wide.
      - Sink degeneration 5.73 x 30.8 um, common-mode control degeneration 1.41 x 9.64 um, booster tails 0.69 x 38.7 um, each within 0.3% of its old value at tt. The bias replicas use the same units (eleven for the sink gate, four for the common-mode gate), so the ratios hold over the corners.
-     - every row of the configuration was rerun on the extracted core (CI_RUN)
+     - every row of the configuration was rerun on the extracted core (CI of be12da6)
    * - 5
      - The phases bench loaded sh_phases with the array alone, so its timing rows saw neither sh_top's estimated wire loads between the two blocks nor the CMFB's switches. With those loads hold_start was 6.3 ns at ss_cold against 5 ns, and with the drawn core's wiring 8.8 ns.
-     - The end of p1 and the start of p2 are each timed from the clock by a poly RC delay read near the NMOS threshold, which spreads far less over the corners than a ramped line, and p2 no longer waits for p1's ramp. The strong drivers make the timing nearly independent of the line load.
-     - phases, loaded by the extracted core and sh_top's wire loads: PHASES_FIGURES
+     - The end of p1 and the start of p2 are each timed from the clock by a poly RC delay, which spreads far less over the corners than a ramped line, and p2 no longer waits for p1's ramp. The start of p2 is read by an inverter near mid supply into a split NMOS and PMOS gate load, so that it holds where the resistor and process corners part (the crossings). The strong drivers make the timing nearly independent of the line load.
+     - phases, loaded by the extracted core and sh_top's wire loads: hold_start 3.72 to 4.70 ns, non_overlap at least 2.36 ns and early_phase_lead at least 1.13 ns over the four corners (CI of be12da6); ``make crossings`` holds them at the crossings too
    * - 6
      - The drawn wiring of C1b's top plates coupled 0.9 fF more to the own-side output than to the other, which adds to C2 in range 2 only. The first sample after a 1.2 V step then kept 0.5 mV of the old one, on top of the settling error, and settling in range 2 missed 1.2 mV at ss_cold and ss_hot on the extracted core.
      - Each MIM unit's metal4 bottom-plate strap faced the next unit's top plate across a 2.9 um gap, and the outp riser ran under xn's own metal5 line at the top edge. Grounded metal4 shields now fill the column gaps, and each output rises in a gap of its own, midway between the summing lines. C2 and C3 now differ by 0.04 fF in range 2 and 0.07 fF in range 1, a memory of 0.02 to 0.04 mV after a 1.2 V step, by charge conservation over every capacitance of the extracted netlist.
-     - settle on the extracted core: SETTLE_FIGURES
+     - settle on the extracted core: 0.62 mV at worst, at ss_hot in range 2, and 1.14 mV for the worst of 40 fixed-seed samples of settling_mismatch; the core alone, row core_settling, 0.59 mV at worst (CI of be12da6)

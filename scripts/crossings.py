@@ -16,23 +16,31 @@ BENCHES = {
     "func": "sh_core, sh_seq",
     "wake": "sh_seq, sh_bias",
 }
-ROW = re.compile(r"^row (\S+), (.+?): (.+) at (\S+(?: \S+=\S+)*)$")
+ROW = re.compile(r"^row (\S+), (.+?): (.+?) at (\S+(?: \S+=\S+)*)(?:;.*)?$")
 
 
-def run(bench, jobs, out):
+def run(bench, jobs, out, reuse):
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS),
                "--samples", "0", "-j", str(jobs), "--out", str(out / bench)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    (out / f"{bench}.log").write_text(result.stdout + result.stderr)
+    log = out / f"{bench}.log"
+    if reuse and log.exists():
+        text = log.read_text()
+        match = re.search(r"^exit (\d+)$", text, re.MULTILINE)
+        code = int(match.group(1)) if match else "an unrecorded code"
+    else:
+        result = subprocess.run(command, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        code = result.returncode
+        log.write_text(text + f"exit {code}\n")
     rows = []
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = ROW.match(line.strip())
         if match:
             rows.append(match.groups())
-    failures = [line.strip() for line in (result.stdout + result.stderr).splitlines()
+    failures = [line.strip() for line in text.splitlines()
                 if re.search(r"\b(error|failed|fail|crash|time-out)\b", line, re.IGNORECASE)
                 and not line.startswith("row ")]
-    return " ".join(command), result.returncode, rows, failures
+    return " ".join(command), code, rows, failures
 
 
 def main():
@@ -40,6 +48,7 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("--reuse", action="store_true", help="table the logs of an earlier run in --out instead of running")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -47,7 +56,7 @@ def main():
     lines = []
     broken = 0
     for bench, blocks in BENCHES.items():
-        command, code, rows, failures = run(bench, args.jobs, out)
+        command, code, rows, failures = run(bench, args.jobs, out, args.reuse)
         lines.append(f"{bench} ({blocks})")
         lines.append("~" * len(lines[-1]))
         lines.append("")
@@ -78,7 +87,7 @@ def main():
         "Each block's shortest bench was run once at the crossings of the specification's ranges that the four sign-off corners leave out: "
         "slow and cold, fast and hot at low supply, passives against transistors, and the skewed processes at both ends of the temperature range. "
         f"The table is written by ``make crossings`` (scripts/crossings.py, configuration {CONFIG}), which ran the commands given below each bench. "
-        "Each figure is judged against the row's limit of the sign-off configuration.",
+        "Each row gives the figure at its worst corner, judged against the row's limit of the sign-off configuration. An exit code given as unrecorded belongs to a log that an earlier version of the script wrote without it.",
         "",
         ".. list-table:: Crossing corners",
         "   :header-rows: 1",

@@ -20,38 +20,44 @@ With C3 equal to C2 it is a delay of one period with gain C1/C2. The output move
 
 ## Results
 
-Every figure below comes from `make test` run by .ci/run in a fresh clone of commit b9b92f6, on the schematic with estimated wire loads (build/signoff/samplehold/spec/values.csv of that run). Each entry is the worst case at that corner over both ranges where the row has them. The verdict of that run is SIGNOFF OPEN. The rows left without a figure belong to parts not built yet, which stand in signoff/pending. The stretch rows gate nothing, and those of SFDR and noise are missed at some corners.
+Every figure below comes from `make test` run by .ci/run in a fresh clone of commit be12da6 (build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv of that run). Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only, and every row of the table does so; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The verdict of that run is SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/samplehold.toml, where the seven rows not built yet are the only items open. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≤ 1.2 | mV | 0.0169 |  |  |  | func |
-| function | ≤ 1.2 | mV | 0.0169 | 0.074 | 0.0123 | 0.00911 | func |
-| settling | ≤ 1.2 | mV | 0.0745 | 0.255 | 0.316 | 0.14 | settle |
-| sfdr | ≥ 60 | dBc | 78.0 | 62.1 | 71.6 | 99.4 | sfdr |
-| sfdr_stretch | ≥ 66 (stretch) | dBc | 78.0 | 62.1 | 71.6 | 99.4 | sfdr |
-| gain_ratio | ≥ 1.99 and ≤ 2.01 |  | 1.9997 to 2.0001 (20 samples) |  |  |  | ratio |
-| offset | reported (stretch) | mV | σ 5.244 (20 samples) |  |  |  | ratio |
+| function_tt | ≤ 1.2 | mV | 0.2766 |  |  |  | func |
+| function | ≤ 1.2 | mV | 0.2766 | 0.2253 | 0.01754 | 0.05568 | func |
+| settling | ≤ 1.2 | mV | 0.2391 | 0.4946 | 0.6218 | 0.2346 | settle |
+| sfdr | ≥ 60 | dBc | 71.25 | 68.39 | 73.59 | 89.73 | sfdr |
+| sfdr_stretch | ≥ 66 (stretch) | dBc | 71.25 | 68.39 | 73.59 | 89.73 | sfdr |
+| gain_ratio | ≥ 1.99 and ≤ 2.01 |  | 2.0004 to 2.0009 (20 samples) |  |  |  | ratio |
+| offset | reported (stretch) | mV | σ 2.129 (20 samples) |  |  |  | ratio |
 | wake_ready | ≤ 3 | us | 1.99 | 1.99 | 1.99 | 1.99 | wake |
-| wake_error | ≤ 1.2 | mV | 0.0101 | 0.009 | 0.011 | 0.0107 | wake |
-| pd_current | ≤ 1 | uA | 0.0158 | 0.0127 | 0.0149 | 0.0504 | pd |
-| active_current | ≤ 700 | uA | 400 |  |  |  | active |
-| noise | ≤ 250 | uVrms | 205 | 180 | 217 | 240 | noise |
-| noise_stretch | ≤ 180 (stretch) | uVrms | 205 | 180 | 217 | 240 | noise |
-| phase_margin | ≥ 60 | deg | 92.0 | 95.0 | 93.4 | 89.2 | stb |
-| cm_phase_margin | ≥ 45 | deg | 89.6 | 89.9 | 89.7 | 89.4 | stb |
-| startup | ≤ 10 | us | 2.006 | 3.006 | 2.506 | 3.506 | start |
-| gain_range1 | ≥ 0.99 and ≤ 1.01 |  | 1.0001 | 0.9998 | 1.0001 | 1.0001 | func |
-| gain_range2 | ≥ 1.98 and ≤ 2.02 |  | 2.0002 | 1.9993 | 2.0000 | 2.0001 | func |
-| settling_mismatch | ≤ 1.2 | mV |  |  | worst 0.682 of 40 samples |  | settle |
-| hold_window | ≥ 6 | ns | 8.148 | 11.0 | 11.5 | 6.74 | phases |
-| hold_start | ≤ 5 | ns | 3.864 | 4.896 | 4.928 | 3.238 | phases |
-| non_overlap | ≥ 2 | ns | 2.57 | 3.42 | 3.163 | 2.059 | phases |
-| non_overlap_fall | ≥ 2 | ns | 7.513 | 10.2 | 10.7 | 6.205 | phases |
-| early_phase_lead | ≥ 1 | ns | 1.122 | 1.253 | 1.541 | 1.061 | phases |
+| wake_error | ≤ 1.2 | mV | 0.244 | 0.2314 | 0.0088 | 0.0393 | wake |
+| pd_current | ≤ 1 | uA | 0.01703 | 0.01449 | 0.01445 | 0.05258 | pd |
+| active_current | ≤ 700 | uA | 422.2 |  |  |  | active |
+| noise | ≤ 250 | uVrms | 201.6 | 176.8 | 212.6 | 235.5 | noise |
+| noise_stretch | ≤ 180 (stretch) | uVrms | 201.6 | 176.8 | 212.6 | 235.5 | noise |
+| phase_margin | ≥ 60 | deg | 91.57 | 94.48 | 92.93 | 88.68 | stb |
+| cm_phase_margin | ≥ 45 | deg | 90.2 | 90.27 | 90.23 | 90.24 | stb |
+| startup | ≤ 10 | us | 2.506 | 2.506 | 3.506 | 4.005 | start |
+| model_agreement | ≤ 1.5 | mVrms | not built yet |  |  |  | model |
+| model_pole | ≤ 0.005 |  | not built yet |  |  |  | modelpole |
+| logic_bench | ≤ 0 |  | not built yet |  |  |  | logic |
+| logic_reset | ≤ 0 |  | not built yet |  |  |  | logic |
+| flow_violations | ≤ 0 |  | not built yet |  |  |  | flow |
+| flow_setup_slack | ≥ 0 | ns | not built yet |  |  |  | flow |
+| flow_hold_slack | ≥ 0 | ns | not built yet |  |  |  | flow |
+| gain_range1 | ≥ 0.99 and ≤ 1.01 |  | 1.00003 | 0.99963 | 1.00001 | 1.00006 | func |
+| gain_range2 | ≥ 1.98 and ≤ 2.02 |  | 2.00016 | 1.99916 | 1.99982 | 2.00003 | func |
+| settling_mismatch | ≤ 1.2 | mV |  |  | 0.01181 to 1.143 (40 samples) |  | settle |
+| hold_window | ≥ 6 | ns | 9.104 | 12.26 | 12.65 | 7.489 | phases |
+| hold_start | ≤ 5 | ns | 3.908 | 4.701 | 4.547 | 3.716 | phases |
+| non_overlap | ≥ 2 | ns | 2.42 | 3 | 2.779 | 2.364 | phases |
+| non_overlap_fall | ≥ 2 | ns | 8.314 | 11.29 | 11.72 | 6.839 | phases |
+| early_phase_lead | ≥ 1 | ns | 1.209 | 1.368 | 1.426 | 1.13 | phases |
 | ready_valid | ≤ 0 |  | 0 | 0 | 0 | 0 | start |
-| model_agreement, model_pole | ≤ 1.5 mVrms, ≤ 0.005 | | not built yet | | | | model |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | | not built yet | | | | logic |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0 ns, ≥ 0 ns | | not built yet | | | | flow |
+| first_sample | ≤ 1.2 | mV | 0.8355 | 0.7806 | 0.0964 | 0.2002 | first |
+| core_settling | ≤ 1.2 | mV | 0.214 | 0.488 | 0.5926 | 0.285 | core_step |
 
 ## Use
 
@@ -60,7 +66,7 @@ Two commands serve most work. The first simulates the whole circuit at the typic
     make main
     make test
 
-The project needs ngspice, Yosys, Magic, Netgen and KLayout, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. `make test` runs `signoff run` on both configurations: signoff/samplehold.toml holds every row of the specification on the whole circuit, and signoff/core.toml holds the drawn core to DRC in Magic and KLayout, LVS, extraction and a row of its own. CI_TIME_SENTENCE
+The project needs ngspice, Yosys, Magic, Netgen and KLayout, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. `make test` runs `signoff run` on both configurations: signoff/samplehold.toml holds every row of the specification on the whole circuit, and signoff/core.toml holds the drawn core to DRC in Magic and KLayout, LVS, extraction and a row of its own. The test command took 3232 s (54 minutes) on 8 cores in the run that made the results below, against the aim of about 30 minutes. The extracted core makes every whole-circuit transient about three times longer than the schematic did, and the longest benches were only shortened by a larger time-step cap, which left their figures within 2 uV.
 
 `make layout` draws the core into build/layout/sh_core.gds from layout/sh_core.tcl, and `make layout-png` redraws doc/sh_core_layout.png from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst.
 
@@ -70,12 +76,12 @@ Four further targets record design checks that no row of the specification cover
 
 | cell | file | contents |
 |---|---|---|
-| sh_ota | circuits/sh_ota.spice | folded-cascode OTA, pfet_01v8_lvt input pair in its own n-well, resistor-degenerated NMOS sinks, gain-boosted NMOS cascodes with band-limited boosters, tail kill device |
+| sh_ota | circuits/sh_ota.spice | folded-cascode OTA, pfet_01v8_lvt input pair in its own n-well, resistor-degenerated NMOS sinks, gain-boosted NMOS cascodes with band-limited boosters, tail kill device; written as the transistor units and resistor segments that are drawn |
 | sh_cmfb | circuits/sh_cmfb.spice | switched-capacitor common-mode feedback |
-| sh_bias | circuits/sh_bias.spice | mirrors from iref, a degenerated replica for the OTA sinks, vcmx, hold caps and isolation for power-down, pok that also waits for the held lines |
+| sh_bias | circuits/sh_bias.spice | mirrors from iref, replicas built from the OTA's own units and resistor segments, vcmx, hold caps and isolation for power-down, pok that waits for the held lines from above and from below |
 | sh_array | circuits/sh_array.spice | C1a, C1b, C2 and C3 of each side from 0.5 pF cap_mim_m3_1 units, lvt transmission gates, bottom-plate sampling, reset switches (typed out by scripts/gen_array.py) |
 | sh_core | circuits/sh_core.spice, layout/sh_core.tcl | sh_ota, sh_cmfb and sh_array as one drawn cell, which every bench simulates from its extraction |
-| sh_phases | circuits/sh_phases.spice | non-overlapping p1, p1e and p2 with complements and range-gated copies (typed out by scripts/gen_phases.py) |
+| sh_phases | circuits/sh_phases.spice | non-overlapping p1, p1e and p2 with complements and range-gated copies, the end of p1 and the start of p2 timed from the clock by poly RC delays (typed out by scripts/gen_phases.py) |
 | sh_seq | circuits/sh_seq.spice | wake-up sequencer, rtl/sh_seq.sv synthesised to sky130_fd_sc_hd by scripts/synth_seq.sh and written as SPICE by scripts/seq2spice.py |
 | sh_top | circuits/sh_top.spice | the blocks connected, with estimated wire loads between sh_core and the blocks that are not drawn |
 
