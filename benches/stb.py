@@ -46,6 +46,10 @@ def is_mos(words):
     return words[0][0] in "xXmM" and len(words) > 5 and "fet_" in words[5]
 
 
+def instance_model(words):
+    return next((word for word in reversed(words[1:]) if "=" not in word), None)
+
+
 def gates_only(cells, cell, port):
     """True where a port of a cell reaches MOS gates and nothing else, through any depth."""
     found = False
@@ -56,7 +60,7 @@ def gates_only(cells, cell, port):
                     return False
                 found = True
         elif words[0][0] in "xX":
-            model = next((word for word in reversed(words[1:]) if "=" not in word), None)
+            model = instance_model(words)
             nodes = words[1:words.index(model)]
             if model in cells:
                 for inner, node in zip(cells[model]["ports"], nodes):
@@ -72,7 +76,8 @@ def gates_only(cells, cell, port):
 
 
 def open_core(netlist):
-    cells = subcircuits(statements(netlist))
+    lines = statements(netlist)
+    cells = subcircuits(lines)
     if "sh_core" not in cells:
         raise BenchError("the netlist has no sh_core")
     core = cells["sh_core"]
@@ -84,7 +89,7 @@ def open_core(netlist):
             moved.add(words[2])
             words[2] = OPENED[words[2]]
         elif words[0][0] in "xX":
-            model = next((word for word in reversed(words[1:]) if "=" not in word), None)
+            model = instance_model(words)
             if model in cells:
                 for index, (inner, node) in enumerate(zip(cells[model]["ports"], words[1:]), 1):
                     if node in OPENED and gates_only(cells, model, inner):
@@ -95,7 +100,7 @@ def open_core(netlist):
         raise BenchError(f"no gates found on {', '.join(sorted(set(OPENED) - moved))}")
     text = []
     inside = False
-    for line in statements(netlist):
+    for line in lines:
         words = line.split()
         if words[0].lower() == ".subckt" and words[1] == "sh_core":
             inside = True
