@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists netlist-check seq seq-check layout layout-png pytest signoff test main crossings ron ota-op offset bias-droop clean
+.PHONY: all netlists netlist-check seq seq-check flow layout layout-png pytest signoff test main crossings ron ota-op offset bias-droop model-records plots clean
 
 GENERATED := sh_array sh_phases
 
@@ -25,12 +25,16 @@ netlist-check: $(GENERATED:%=build/netlists/%.spice)
 			{ echo "circuits/$$name.spice is stale: run make netlists"; exit 1; }; \
 	done
 
-# sequencer netlist, generated from the RTL
-build/seq/sh_seq.v: rtl/sh_seq.sv scripts/synth_seq.sh
-	scripts/synth_seq.sh
+# sequencer netlist, written from the routed design; the flow works outside the repository
+FLOW_WORK ?= $(or $(TMPDIR),/tmp)/jelsamplehold-flow
+FLOW_SOURCES := rtl/sh_seq.sv $(wildcard flow/*)
 
-build/seq/sh_seq.spice: build/seq/sh_seq.v scripts/seq2spice.py
-	$(PYTHON) scripts/seq2spice.py build/seq/sh_seq.v -o $@
+build/seq/sh_seq.spice: $(FLOW_SOURCES)
+	@mkdir -p build/seq
+	flow/run.sh $(FLOW_WORK)
+	SH_SEQ_RESULTS=$(FLOW_WORK)/results/sky130hd/sh_seq/base SH_SEQ_NETLIST=$(abspath $@) \
+		openroad -exit -no_init flow/cdl.tcl > build/seq/cdl.log 2>&1 || \
+		{ tail -20 build/seq/cdl.log; exit 1; }
 
 seq: build/seq/sh_seq.spice
 	cp build/seq/sh_seq.spice circuits/sh_seq.spice
@@ -68,6 +72,19 @@ test:
 	$(MAKE) netlist-check seq-check layout
 	$(MAKE) pytest
 	$(MAKE) signoff
+
+# the routed sequencer's violations and worst slacks
+flow:
+	$(PYTHON) benches/flow.py --work $(FLOW_WORK)/bench
+
+# long records on the model and the datasheet's plots, from the run folders of a sign-off run
+RUN ?= build/signoff/samplehold
+model-records:
+	@test -n "$(LABEL)" || { echo "name the run: make model-records LABEL='...'"; exit 1; }
+	$(PYTHON) scripts/model_records.py $(RUN) --label "$(LABEL)"
+
+plots:
+	$(PYTHON) scripts/plots.py $(RUN)
 
 # whole circuit at the typical corner
 main: seq-check

@@ -1,4 +1,4 @@
-active: supply current while sampling at 2 MS/s in range 2, schematic with estimated wire loads
+active: supply current while sampling at 2 MS/s in range 2, drawn core extracted, other blocks as schematics with estimated wire loads
 .include circuits/sh_top.spice
 
 vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-first: full-scale input into the first held samples after a cold enable and after 100 us of power-down, schematic with estimated wire loads
+first: full-scale input into the first held samples after a cold enable and after 100 us of power-down, drawn core extracted, other blocks as schematics with estimated wire loads
 .include circuits/sh_top.spice
 
 .param sign = 1

@@ -1,4 +1,4 @@
-func: whole sample-and-hold from reset through both ranges, schematic with estimated wire loads
+func: whole sample-and-hold from reset through both ranges, drawn core extracted, other blocks as schematics with estimated wire loads
 .include circuits/sh_top.spice
 
 vdd vdd 0 {vdd}

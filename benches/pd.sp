@@ -1,4 +1,4 @@
-pd: supply current in power-down with the clock running and the reference off, schematic with estimated wire loads
+pd: supply current in power-down with the clock running and the reference off, drawn core extracted, other blocks as schematics with estimated wire loads
 .include circuits/sh_top.spice
 
 vdd vdd 0 {vdd}

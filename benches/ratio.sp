@@ -1,4 +1,4 @@
-ratio: gain of each range and range-1 offset from held samples, schematic with estimated wire loads
+ratio: gain of each range and range-1 offset from held samples, drawn core extracted, other blocks as schematics with estimated wire loads
 .include circuits/sh_top.spice
 
 vdd vdd 0 {vdd}

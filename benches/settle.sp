@@ -1,4 +1,4 @@
-settle: full-scale output steps of both signs in the range set by gain, schematic with estimated wire loads
+settle: full-scale output steps of both signs in the range set by gain, drawn core extracted, other blocks as schematics with estimated wire loads
 .include circuits/sh_top.spice
 
 vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-sfdr: 1.1 Vppd tone at 29/64 of 2 MS/s in range 1, schematic with estimated wire loads
+sfdr: 1.1 Vppd tone at 29/64 of 2 MS/s in range 1, drawn core extracted, other blocks as schematics with estimated wire loads
 .include circuits/sh_top.spice
 
 vdd vdd 0 {vdd}

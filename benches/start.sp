@@ -1,4 +1,4 @@
-start: supply ramp from 0 V with every node discharged, enable high and the reference on, schematic with estimated wire loads
+start: supply ramp from 0 V with every node discharged, enable high and the reference on, drawn core extracted, other blocks as schematics with estimated wire loads
 .include circuits/sh_top.spice
 
 vsupply vdd 0 pwl(0 0 1u {vdd})

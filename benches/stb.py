@@ -11,6 +11,9 @@ from pathlib import Path
 OPENED = {"xp": "xp_gate", "xn": "xn_gate", "vcmfb": "vcmfb_gate"}
 FIGURES = ("pm_deg", "pm_cm_deg", "dc_gain_db")
 
+# ngspice reads .spiceinit from its working folder: one thread, as for the decks
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
 
 class BenchError(Exception):
     pass
@@ -132,6 +135,7 @@ def main():
 
     run = [deck[0], f".include {header}", ".include core_open.spice"] + deck[1:]
     (folder / "run.sp").write_text("\n".join(run) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):

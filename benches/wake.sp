@@ -1,4 +1,4 @@
-wake: 100 us of power-down with the reference off and the input changed, then enable, schematic with estimated wire loads
+wake: 100 us of power-down with the reference off and the input changed, then enable, drawn core extracted, other blocks as schematics with estimated wire loads
 .include circuits/sh_top.spice
 
 vdd vdd 0 {vdd}
@@ -48,5 +48,13 @@ repeat 5
 end
 let err_mv = worst*1000
 echo "err_mv = $&err_mv"
+
+* waveforms for the datasheet
+let vclk = v(clk)
+let ven = v(en)
+let vready = v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat vclk ven vout vready
 .endc
 .end

@@ -110,3 +110,18 @@ Offset deck without the bias block
 
 Parallel runs of one bench
    Two ``signoff sim`` runs of the same bench share a run folder and the second stops. Runs side by side need ``--out``.
+
+Command benches without the run's ngspice settings
+   ngspice reads .spiceinit from its working folder, and the command benches ran it in their own folders, where signoff had written none. The loop-gain deck therefore ran with ngspice's defaults and not with ``set num_threads=1`` and the behaviour that the plain decks get, and a fit deck run that way showed two threads. benches/stb.py and benches/model.py now write the same settings into each folder that they run ngspice in.
+
+Real-number model
+-----------------
+
+Offset fitted on a start-up tail
+   The first fit record ran range 1 from enable, and its fitted range-1 offset was -0.51 mV, while the settled offset in the 64-point record was about 0 mV. The range-1 output approaches its settled value by a factor of about 0.87 each period after enable, from about 1.1 mV at the first valid sample (overrange, tt, range 1), and the fit took its levels from the first 10 us. The agreement was 0.90 mV rms (model, tt). Range 2 shows no such tail, so the fit record now runs range 2 first and range 1 from 14 us, where the fitted range-1 offset is 0.05 mV and the agreement 0.65 mV rms (model_fit and sfdr decks at tt, model run offline).
+
+Sampling instant 0.28 ns late
+   The remaining error followed the input's slope, as a sampling instant 0.28 ns later than that of the transistors would, although the tracking time constant fitted on the 64-point record itself (3.51 ns) equalled the one from the fit record. The model's tracking step and the testbench's input update fell on the same instants, so the model read the input one step (0.25 ns) late about as often as not, and it then held the last step's value until the aperture. The model now reads the input after its update at each step and carries the tracking forward to the aperture along the last slope. The agreement is 0.22 mV rms (same runs).
+
+Power good lost on a quick return of the bias
+   The wake-up of pok was a non-blocking toggle scheduled a wake time ahead, whose value was taken when it was scheduled. Where the bias returned within a wake time of an earlier start, two toggles carried the same value, so pok never rose and the sequencer stayed in reset (tb/seq_tb.sv, 52 failures). Each start of the bias now raises a request count, and pok rises only when the latest request comes due.

@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+if [ $# -ne 1 ]; then
+    echo "usage: flow/run.sh WORK_DIR" >&2
+    exit 2
+fi
+
+source_dir=$(cd "$(dirname "$0")" && pwd)
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+mkdir -p "$1"
+work=$(cd "$1" && pwd)
+
+case "$work/" in
+    "$FLOW_HOME"/* | "$(dirname "$source_dir")"/*)
+        echo "flow/run.sh: the work folder must lie outside the flow and the project" >&2
+        exit 2 ;;
+esac
+
+# a stale result would survive a change of the configuration, so every run starts afresh
+for folder in logs objects reports results; do
+    rm -rf "${work:?}/$folder/sky130hd/sh_seq"
+done
+
+# abc and klayout write scratch files under TMPDIR
+export TMPDIR=$work/tmp
+mkdir -p "$TMPDIR"
+
+make -C "$FLOW_HOME" --no-print-directory \
+    DESIGN_CONFIG="$source_dir/config.mk" WORK_HOME="$work" \
+    NUM_CORES="${FLOW_CORES:-2}" finish drc > "$work/flow.log" 2>&1 || {
+        tail -30 "$work/flow.log" >&2
+        echo "flow/run.sh: the flow failed, see $work/flow.log" >&2
+        exit 1
+    }
+
+results=$work/results/sky130hd/sh_seq/base
+reports=$work/reports/sky130hd/sh_seq/base
+for file in "$results/6_final.odb" "$results/6_final.spef" "$reports/6_drc.lyrdb"; do
+    [ -s "$file" ] || { echo "flow/run.sh: $file is missing" >&2; exit 1; }
+done
+echo "flow/run.sh: routed sh_seq in $results"

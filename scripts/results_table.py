@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Markdown tables of a sign-off run's rows, by corner for the README and as minimum, typical and maximum."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+# where each bench's figures come from
+SOURCES = {
+    "model": "model fitted to the extracted core",
+    "modelpole": "model",
+    "logic": "RTL and model",
+    "flow": "routed sequencer",
+    "core_step": "extracted core alone",
+    "stb": "extracted core, loops opened",
+    "noise": "extracted core, .noise estimate",
+}
+DEFAULT_SOURCE = "extracted core in the whole circuit"
+
+
+def rows_of(configuration):
+    """Rows of a configuration and the files it includes, in order."""
+    data = tomllib.loads(configuration.read_text())
+    rows = []
+    if "include" in data:
+        rows += rows_of(ROOT / data["include"])
+    rows += data.get("spec", [])
+    return rows
+
+
+def values(run):
+    path = run / "spec" / "values.csv"
+    table = defaultdict(list)
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            words = record["where"].split()
+            table[record["row"]].append((words[0], " ".join(words[1:]), float(record["value"])))
+    if not table:
+        sys.exit(f"results_table.py: {path} holds no rows")
+    return table
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    text = " and ".join(parts) if parts else "reported"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def worst(row, numbers):
+    if "min" in row and "max" in row:
+        low, high = min(numbers), max(numbers)
+        return f"{low:.6g}" if low == high else f"{low:.6g} to {high:.6g}"
+    pick = min if "min" in row and "max" not in row else max
+    return f"{pick(numbers):.4g}"
+
+
+def by_corner(rows, table):
+    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | bench |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row in rows:
+        found = table.get(row["name"], [])
+        cells = []
+        for corner in CORNERS:
+            numbers = [value for where, _, value in found if where == corner]
+            if not numbers:
+                cells.append("")
+            elif row.get("samples"):
+                cells.append(f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} samples)"
+                             if len(numbers) > 1 else f"{numbers[0]:.4g}")
+            else:
+                cells.append(worst(row, numbers))
+        if not found:
+            cells[0] = "not run"
+        bench = row["figure"].split(".")[0]
+        lines.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {bench} |")
+    return lines
+
+
+def spread(rows, table):
+    lines = ["| row | limit | min | typ (tt) | max | unit | source | bench |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        found = table.get(row["name"], [])
+        if not found:
+            continue
+        numbers = [value for _, _, value in found]
+        typical = [value for where, _, value in found if where == "tt"]
+        typ = f"{typical[0]:.4g}" if len(typical) == 1 else (
+            f"{min(typical):.4g} to {max(typical):.4g}" if typical else "")
+        bench = row["figure"].split(".")[0]
+        lines.append(f"| {row['name']} | {limit(row)} | {min(numbers):.4g} | {typ} | {max(numbers):.4g} | "
+                     f"{row.get('unit', '')} | {SOURCES.get(bench, DEFAULT_SOURCE)} | {bench} |")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", nargs="+", help="CONFIG=RUN, e.g. signoff/samplehold.toml=build/signoff/samplehold")
+    parser.add_argument("--spread", action="store_true", help="minimum, typical and maximum over the corners")
+    args = parser.parse_args()
+
+    lines = []
+    for pair in args.runs:
+        configuration, _, run = pair.partition("=")
+        if not run:
+            parser.error(f"{pair}: expected CONFIG=RUN")
+        rows = rows_of(ROOT / configuration)
+        table = values(Path(run))
+        block = spread(rows, table) if args.spread else by_corner(rows, table)
+        lines += block if not lines else block[2:]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

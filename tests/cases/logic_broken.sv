@@ -1,0 +1,6 @@
+module logic_broken;
+    initial begin
+        $display("failures = 0")
+        $finish;
+    end
+endmodule

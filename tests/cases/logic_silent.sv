@@ -1,0 +1,6 @@
+module logic_silent;
+    initial begin
+        $display("cases 1");
+        $finish;
+    end
+endmodule

@@ -66,7 +66,7 @@ Two commands serve most work. The first simulates the whole circuit at the typic
     make main
     make test
 
-The project needs ngspice, Yosys, Magic, Netgen and KLayout, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. `make test` runs `signoff run` on both configurations: signoff/samplehold.toml holds every row of the specification on the whole circuit, and signoff/core.toml holds the drawn core to DRC in Magic and KLayout, LVS, extraction and a row of its own. The test command took 3232 s (54 minutes) on 8 cores in the run that made the results below, against the aim of about 30 minutes. The extracted core makes every whole-circuit transient about three times longer than the schematic did, and the longest benches were only shortened by a larger time-step cap, which left their figures within 2 uV.
+The project needs ngspice, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Icarus Verilog, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. `make test` runs `signoff run` on both configurations: signoff/samplehold.toml holds every row of the specification on the whole circuit, and signoff/core.toml holds the drawn core to DRC in Magic and KLayout, LVS, extraction and a row of its own. The test command took 3232 s (54 minutes) on 8 cores in the run that made the results below, against the aim of about 30 minutes. The extracted core makes every whole-circuit transient about three times longer than the schematic did, and the longest benches were only shortened by a larger time-step cap, which left their figures within 2 uV.
 
 `make layout` draws the core into build/layout/sh_core.gds from layout/sh_core.tcl, and `make layout-png` redraws doc/sh_core_layout.png from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst.
 
@@ -82,7 +82,7 @@ Four further targets record design checks that no row of the specification cover
 | sh_array | circuits/sh_array.spice | C1a, C1b, C2 and C3 of each side from 0.5 pF cap_mim_m3_1 units, lvt transmission gates, bottom-plate sampling, reset switches (typed out by scripts/gen_array.py) |
 | sh_core | circuits/sh_core.spice, layout/sh_core.tcl | sh_ota, sh_cmfb and sh_array as one drawn cell, which every bench simulates from its extraction |
 | sh_phases | circuits/sh_phases.spice | non-overlapping p1, p1e and p2 with complements and range-gated copies, the end of p1 and the start of p2 timed from the clock by poly RC delays (typed out by scripts/gen_phases.py) |
-| sh_seq | circuits/sh_seq.spice | wake-up sequencer, rtl/sh_seq.sv synthesised to sky130_fd_sc_hd by scripts/synth_seq.sh and written as SPICE by scripts/seq2spice.py |
+| sh_seq | circuits/sh_seq.spice, rtl/sh_seq.sv, flow/ | wake-up sequencer in SystemVerilog, placed and routed in sky130_fd_sc_hd by the PDK's stock OpenROAD flow (flow/run.sh), and written as SPICE from the routed design by OpenROAD's write_cdl (flow/cdl.tcl) |
 | sh_top | circuits/sh_top.spice | the blocks connected, with estimated wire loads between sh_core and the blocks that are not drawn |
 
 ## Ports of sh_top
@@ -109,7 +109,16 @@ layout/sh_core.tcl draws the core with the PDK's device generators in Magic. The
 
 The extracted netlist carries capacitance only. Common-centroid units make 345 transistor instances where the schematic has about 90, so a whole-circuit transient on the extracted core runs about three times longer than on the schematic.
 
+## Model and logic
+
+model/sh_model.sv is a real-number model of the stage in SystemVerilog. It takes each held sample from the stage equation with the gain, offset and memory term of each range, tracks the input through a first-order network up to the sampling instant, settles in the hold phase by slew and then one pole, clips at the output swing and carries part of an overdrive into the next sample, raises pok a wake time after the bias returns, and adds seeded input-referred noise that can be switched off. The bench `model` simulates the whole circuit at each corner on a fit record (benches/model_fit.sp) and on the 64-point record of the sfdr bench, fits the model's parameters (meas/modelfit.py), runs the model in Icarus with tb/model_tb.sv around rtl/sh_seq.sv, and prints the rms difference of the held samples with the parameters as figures. `modelpole` runs the model alone with C3/C2 of 0.5, 0.75 and 1.25.
+
+tb/seq_tb.sv is the sequencer's self-checking testbench around the model and tb/seq_reset_tb.sv its reset test, both run in Icarus by the bench `logic`. The bench `flow` routes the sequencer through the stock flow and reads its violations and worst slacks at the slow and fast corners with a 5% derate.
+
+`make model-records RUN=... LABEL=...` runs 1024-point spectra on the model with the parameters that a sign-off run fitted, into doc/model_records.rst, and `make plots RUN=...` draws the datasheet's plots from the run folders of a sign-off run. `make plots` needs matplotlib.
+
 ## Documents
+
 
 - doc/design_review.rst, the findings of the review of the plan and where each is covered
 - doc/design_notes.rst, the failures met while designing, with cause and fix
