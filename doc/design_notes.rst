@@ -125,3 +125,24 @@ Sampling instant 0.28 ns late
 
 Power good lost on a quick return of the bias
    The wake-up of pok was a non-blocking toggle scheduled a wake time ahead, whose value was taken when it was scheduled. Where the bias returned within a wake time of an earlier start, two toggles carried the same value, so pok never rose and the sequencer stayed in reset (tb/seq_tb.sv, 52 failures). Each start of the bias now raises a request count, and pok rises only when the latest request comes due.
+
+Sequencer
+---------
+
+Port buffers of the stock flow
+   The resizer buffered every port of sh_seq with a delay cell (clkdlybuf4s15_1), too weak for the loads that the phase generator and the bias put on rst, run, pd and ready. The flow now names sky130_fd_sc_hd__buf_2 for its port buffers.
+
+Delay cells in power-down
+   Hold repair placed three dlygate4sd3_1 cells in the routed sequencer, and the power-down current reached 1.87 uA at ss_hot and 0.30 uA at ss_cold, against 1 uA (pd). The sequencer alone drew 1.85 uA at ss_hot with the clock stopped, and one dlygate4sd3_1 alone 0.62 uA whatever its input, in the kit's models at that corner. The flow now keeps the delay cells out, and hold repair uses clkbuf_2. The sequencer alone draws 14 nA at ss_hot and 36 nA at ff_hot in power-down with the clock running, the hold slack is 0.21 ns, and the stage draws 0.015 uA at ss_hot (pd).
+
+Flow refused the sign-off folder
+   flow/run.sh refused any work folder inside the project, and sign-off runs its benches under build/, so the flow bench gave no figure in a whole run. The script now accepts the project's build folder and refuses only the sources and $FLOW_HOME.
+
+Power grid on a small core
+   A core of 29 um left the platform's grid no room for its metal4 and metal5 straps, and the flow stopped with PDN-0185. The core is now 34 by 35 um in a 45 um die.
+
+Over-range input
+----------------
+
+No saturation at 1.5 times full scale
+   The plan expected the sample after one of 1.5 times full scale to be off by about a third of the overdrive and the stage to recover in two samples. The output reaches 0.9 V differential within about 3 mV at every corner, so the OTA does not saturate there, and the next sample is within 1.2 mV (overrange, every corner, both ranges, recovery in one sample). The swing limit sits at 1.15 to 1.18 V differential (model, fitted on range-2 inputs of 2 times full scale). At 2 times full scale in range 2 the output stops at 1185 mV and the next sample is 4.3 mV off, and at 3 times full scale the next sample is 82 to 113 mV off (overrange with the deck's scale at 2 and 3, tt and ss_cold), and both recover in two samples. The model carries 0.29 to 0.31 of the overdrive into the next sample and reproduces the count of one sample at 1.5 times full scale.

@@ -33,3 +33,7 @@ export TNS_END_PERCENT = 100
 
 # the resizer's default port buffer is a delay cell, too weak for the loads beside the block
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# A dlygate4sd3_1 alone draws about 0.6 uA at ss_hot in the kit's models, whatever its input,
+# against a power-down budget of 1 uA for the whole stage, so hold repair must use buffers.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal* sky130_fd_sc_hd__clkdlybuf*

@@ -12,9 +12,15 @@ source_dir=$(cd "$(dirname "$0")" && pwd)
 mkdir -p "$1"
 work=$(cd "$1" && pwd)
 
+# the project's build folder is allowed, since sign-off runs its benches there
+project=$(dirname "$source_dir")
 case "$work/" in
-    "$FLOW_HOME"/* | "$(dirname "$source_dir")"/*)
-        echo "flow/run.sh: the work folder must lie outside the flow and the project" >&2
+    "$FLOW_HOME"/*)
+        echo "flow/run.sh: the work folder must lie outside the flow" >&2
+        exit 2 ;;
+    "$project"/build/*) ;;
+    "$project"/*)
+        echo "flow/run.sh: the work folder must lie outside the project's sources" >&2
         exit 2 ;;
 esac
 

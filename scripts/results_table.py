@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -103,11 +104,57 @@ def spread(rows, table):
     return lines
 
 
+# fitted model parameters as the model bench prints them
+PARAMETERS = [
+    ("gain1", "gain, range 1", "", "{:.5f}"),
+    ("gain2", "gain, range 2", "", "{:.5f}"),
+    ("offset1_mv", "output offset, range 1", "mV", "{:.3f}"),
+    ("offset2_mv", "output offset, range 2", "mV", "{:.3f}"),
+    ("memory1", "memory term, range 1", "", "{:.2e}"),
+    ("memory2", "memory term, range 2", "", "{:.2e}"),
+    ("aperture_ns", "rising clk to the sampling instant (p1e falls)", "ns", "{:.2f}"),
+    ("track1_ns", "input tracking time constant, range 1", "ns", "{:.2f}"),
+    ("track2_ns", "input tracking time constant, range 2", "ns", "{:.2f}"),
+    ("hold_start_ns", "rising clk to the start of p2", "ns", "{:.2f}"),
+    ("sample_start_ns", "falling clk to the start of p1", "ns", "{:.2f}"),
+    ("slew_v_per_us", "differential slew rate", "V/us", "{:.1f}"),
+    ("tau1_ns", "hold-phase time constant, range 1", "ns", "{:.1f}"),
+    ("tau2_ns", "hold-phase time constant, range 2", "ns", "{:.1f}"),
+    ("swing_v", "differential output swing", "V", "{:.3f}"),
+    ("recovery", "share of an overdrive in the next sample", "", "{:.3f}"),
+    ("wake_ns", "en to pok, cold enable", "ns", "{:.0f}"),
+    ("noise_uv", "input-referred noise (noise bench estimate)", "uVrms", "{:.1f}"),
+    ("err_mv_rms", "model against transistors, 64-point record", "mVrms", "{:.3f}"),
+    ("overrange_samples", "samples to recover from 1.5 times full scale", "", "{:.0f}"),
+]
+
+
+def model_parameters(run):
+    found = {}
+    for corner in CORNERS:
+        path = run / "spec" / "model" / corner / "command.log"
+        found[corner] = dict(re.findall(r"^(\w+) = (\S+)\s*$", path.read_text(), re.MULTILINE))
+    lines = ["| parameter | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for name, words, unit, style in PARAMETERS:
+        missing = [corner for corner in CORNERS if name not in found[corner]]
+        if missing:
+            sys.exit(f"results_table.py: no {name} at {', '.join(missing)}")
+        cells = [style.format(float(found[corner][name])) for corner in CORNERS]
+        lines.append(f"| {words} | {unit} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", help="CONFIG=RUN, e.g. signoff/samplehold.toml=build/signoff/samplehold")
     parser.add_argument("--spread", action="store_true", help="minimum, typical and maximum over the corners")
+    parser.add_argument("--model", action="store_true", help="the model's fitted parameters at each corner")
     args = parser.parse_args()
+
+    if args.model:
+        for pair in args.runs:
+            print("\n".join(model_parameters(Path(pair.partition("=")[2] or pair))))
+        return
 
     lines = []
     for pair in args.runs:
