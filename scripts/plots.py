@@ -38,7 +38,7 @@ def worst_corner(rows, name, lowest):
     values = {}
     for row in rows:
         if row.get("row") == name:
-            corner = row["where"].split()[0]
+            corner = row["where"].replace(",", " ").split()[0]
             value = float(row["value"])
             if corner not in values or (value < values[corner] if lowest else value > values[corner]):
                 values[corner] = value
@@ -57,7 +57,7 @@ def save(figure, path):
 def settling(run, corner, out):
     figure, axes = plt.subplots(2, 2, figsize=(SIZE[0], SIZE[1] * 1.2), sharex=True)
     for column, gain in enumerate((1, 2)):
-        wave = held.load(run / "spec" / "settle" / f"{corner}_gain_{gain}.0" / "wave.dat")
+        wave = held.load(run / "spec" / "settle" / f"{corner}_gain_{gain}" / "wave.dat")
         samples = held.held_samples(wave)
         steps = np.abs(np.diff(samples.vout))
         k = int(np.argmax(steps)) + 1

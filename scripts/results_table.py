@@ -21,6 +21,7 @@ SOURCES = {
     "core_step": "extracted core alone",
     "stb": "extracted core, loops opened",
     "noise": "extracted core, .noise estimate",
+    "phases": "phase generator loaded by the extracted core",
 }
 DEFAULT_SOURCE = "extracted core in the whole circuit"
 
@@ -40,7 +41,7 @@ def values(run):
     table = defaultdict(list)
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            words = record["where"].split()
+            words = record["where"].replace(",", " ").split()
             table[record["row"]].append((words[0], " ".join(words[1:]), float(record["value"])))
     if not table:
         sys.exit(f"results_table.py: {path} holds no rows")
@@ -75,6 +76,8 @@ def by_corner(rows, table):
             numbers = [value for where, _, value in found if where == corner]
             if not numbers:
                 cells.append("")
+            elif row.get("statistic") == "sigma":
+                cells.append(f"σ {numbers[0]:.4g} ({row['samples']} samples)")
             elif row.get("samples"):
                 cells.append(f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} samples)"
                              if len(numbers) > 1 else f"{numbers[0]:.4g}")
@@ -96,11 +99,14 @@ def spread(rows, table):
             continue
         numbers = [value for _, _, value in found]
         typical = [value for where, _, value in found if where == "tt"]
-        typ = f"{typical[0]:.4g}" if len(typical) == 1 else (
-            f"{min(typical):.4g} to {max(typical):.4g}" if typical else "")
+        typ = f"{typical[0]:.5g}" if len(typical) == 1 else (
+            f"{min(typical):.5g} to {max(typical):.5g}" if typical else "")
         bench = row["figure"].split(".")[0]
-        lines.append(f"| {row['name']} | {limit(row)} | {min(numbers):.4g} | {typ} | {max(numbers):.4g} | "
-                     f"{row.get('unit', '')} | {SOURCES.get(bench, DEFAULT_SOURCE)} | {bench} |")
+        source = SOURCES.get(bench, DEFAULT_SOURCE)
+        if row.get("samples"):
+            source += f", {row['samples']} fixed-seed mismatch samples"
+        lines.append(f"| {row['name']} | {limit(row)} | {min(numbers):.5g} | {typ} | {max(numbers):.5g} | "
+                     f"{row.get('unit', '')} | {source} | {bench} |")
     return lines
 
 
