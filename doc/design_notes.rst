@@ -139,7 +139,7 @@ Flow refused the sign-off folder
    flow/run.sh refused any work folder inside the project, and sign-off runs its benches under build/, so the flow bench gave no figure in a whole run. The script now accepts the project's build folder and refuses only the sources and $FLOW_HOME.
 
 Synthesis hung in the flow bench
-   In one whole run the flow bench gave no figure after 30 minutes. Yosys had stopped in its abc pass during synthesis, after ABC had written its output, while the same flow had run to the end in the same run a few minutes earlier, and in about ten other runs here. The same hang is reported as "ABC pass hangs for an indefinite time" (YosysHQ/yosys issue 5495). flow/run.sh now stops a flow that outlasts 15 minutes, about ten times its usual time under load, and starts it once more, and a second stop fails.
+   In two whole runs under .ci/run the flow bench gave no figure. Yosys had stopped in its abc pass during synthesis, waiting on ABC's output while ABC waited for its next command, although the same flow had finished in the same runs when `make seq` started it. Run by ``signoff sim`` in an empty environment like that of .ci/run, the flow hung in synthesis with TERM unset (four runs, with or without LANG, SHELL or PYTHONUNBUFFERED added) and with TERM=dumb, and finished with TERM=xterm (four runs), as it did in every run from a shell. flow/run.sh now sets TERM=xterm. It also stops a flow that outlasts 15 minutes, about ten times its usual time under load, and starts it once more, and a second stop fails.
 
 Power grid on a small core
    A core of 29 um left the platform's grid no room for its metal4 and metal5 straps, and the flow stopped with PDN-0185. The core is now 34 by 35 um in a 45 um die.

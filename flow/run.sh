@@ -24,6 +24,10 @@ case "$work/" in
         exit 2 ;;
 esac
 
+# Yosys's abc pass hung in synthesis in every sign-off run made with TERM unset or dumb, and in none
+# made with TERM=xterm, so the flow gets that terminal type
+export TERM=xterm
+
 # abc and klayout write scratch files under TMPDIR
 export TMPDIR=$work/tmp
 mkdir -p "$TMPDIR"
