@@ -90,7 +90,7 @@ def main():
         f"Made by ``make model-records`` from the model parameters that {args.label} fitted at each corner.",
         f"Each record is a {POINTS}-point coherent spectrum of the held samples, tone in bin {TONE_BIN} of"
         f" 2 MS/s at 0.55 V peak in range 1 and 0.275 V in range 2 (1.1 Vppd at the output).",
-        "The model holds no distortion term, so its spectrum shows only the seeded noise and the clipping.",
+        "The model holds no distortion term, so its spectrum shows the seeded noise, and with the noise off what remains lies 100 dB or more below the tone.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

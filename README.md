@@ -20,43 +20,45 @@ With C3 equal to C2 it is a delay of one period with gain C1/C2. The output move
 
 ## Results
 
-Every figure below comes from `make test` run by .ci/run in a fresh clone of commit be12da6 (build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv of that run). Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only, and every row of the table does so; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The verdict of that run is SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/samplehold.toml, where the seven rows not built yet are the only items open. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three.
+Every figure below comes from `make test` run by .ci/run in a fresh clone of commit 115fa15 (build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv of that run), typed out by scripts/results_table.py, except the three flow rows. The commits after it change the flow script, the flow bench's time-out, the documents and the table scripts, and leave every netlist as it was. Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The model rows come from the real-number model fitted at each corner, the logic rows from Icarus and the flow rows from the routed sequencer. In that run signoff/core.toml gave SIGNOFF PASS, and the rows of signoff/samplehold.toml were all met except the three flow rows, which gave no value because Yosys hung in the flow's synthesis (doc/design_notes.rst, "Synthesis hung in the flow bench"). The run was then stopped during its fault checks. With flow/run.sh as committed, `signoff sim signoff/samplehold.toml flow` in the same empty environment as .ci/run printed 0 violations, 9.2037 ns of setup slack and 0.2055 ns of hold slack in each of three runs, and those are the figures of the flow rows above. The planted faults were last run whole in the CI run of 5198fa3, where all three of signoff/samplehold.toml were caught; they touch only sh_top and rtl/sh_seq.sv, which have not changed since. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three. doc/datasheet.md gives the same figures as minimum, typical and maximum.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≤ 1.2 | mV | 0.2766 |  |  |  | func |
-| function | ≤ 1.2 | mV | 0.2766 | 0.2253 | 0.01754 | 0.05568 | func |
-| settling | ≤ 1.2 | mV | 0.2391 | 0.4946 | 0.6218 | 0.2346 | settle |
-| sfdr | ≥ 60 | dBc | 71.25 | 68.39 | 73.59 | 89.73 | sfdr |
-| sfdr_stretch | ≥ 66 (stretch) | dBc | 71.25 | 68.39 | 73.59 | 89.73 | sfdr |
-| gain_ratio | ≥ 1.99 and ≤ 2.01 |  | 2.0004 to 2.0009 (20 samples) |  |  |  | ratio |
-| offset | reported (stretch) | mV | σ 2.129 (20 samples) |  |  |  | ratio |
-| wake_ready | ≤ 3 | us | 1.99 | 1.99 | 1.99 | 1.99 | wake |
-| wake_error | ≤ 1.2 | mV | 0.244 | 0.2314 | 0.0088 | 0.0393 | wake |
-| pd_current | ≤ 1 | uA | 0.01703 | 0.01449 | 0.01445 | 0.05258 | pd |
-| active_current | ≤ 700 | uA | 422.2 |  |  |  | active |
+| function_tt | ≤ 1.2 | mV | 0.2765 |  |  |  | func |
+| function | ≤ 1.2 | mV | 0.2765 | 0.2255 | 0.01778 | 0.05547 | func |
+| settling | ≤ 1.2 | mV | 0.2399 | 0.4932 | 0.6248 | 0.2342 | settle |
+| sfdr | ≥ 60 | dBc | 71.26 | 68.48 | 73.57 | 89.77 | sfdr |
+| sfdr_stretch | ≥ 66 (stretch) | dBc | 71.26 | 68.48 | 73.57 | 89.77 | sfdr |
+| gain_ratio | ≥ 1.99 and ≤ 2.01 |  | 2 to 2.001 (20 samples) |  |  |  | ratio |
+| offset | reported (stretch) | mV | σ 2.643 (20 samples) |  |  |  | ratio |
+| wake_ready | ≤ 3 | us | 1.99 | 1.991 | 1.99 | 1.99 | wake |
+| wake_error | ≤ 1.2 | mV | 0.25 | 0.2204 | 0.0083 | 0.046 | wake |
+| pd_current | ≤ 1 | uA | 0.0172 | 0.01463 | 0.01487 | 0.05564 | pd |
+| active_current | ≤ 700 | uA | 422.3 |  |  |  | active |
 | noise | ≤ 250 | uVrms | 201.6 | 176.8 | 212.6 | 235.5 | noise |
 | noise_stretch | ≤ 180 (stretch) | uVrms | 201.6 | 176.8 | 212.6 | 235.5 | noise |
 | phase_margin | ≥ 60 | deg | 91.57 | 94.48 | 92.93 | 88.68 | stb |
 | cm_phase_margin | ≥ 45 | deg | 90.2 | 90.27 | 90.23 | 90.24 | stb |
 | startup | ≤ 10 | us | 2.506 | 2.506 | 3.506 | 4.005 | start |
-| model_agreement | ≤ 1.5 | mVrms | not built yet |  |  |  | model |
-| model_pole | ≤ 0.005 |  | not built yet |  |  |  | modelpole |
-| logic_bench | ≤ 0 |  | not built yet |  |  |  | logic |
-| logic_reset | ≤ 0 |  | not built yet |  |  |  | logic |
-| flow_violations | ≤ 0 |  | not built yet |  |  |  | flow |
-| flow_setup_slack | ≥ 0 | ns | not built yet |  |  |  | flow |
-| flow_hold_slack | ≥ 0 | ns | not built yet |  |  |  | flow |
-| gain_range1 | ≥ 0.99 and ≤ 1.01 |  | 1.00003 | 0.99963 | 1.00001 | 1.00006 | func |
-| gain_range2 | ≥ 1.98 and ≤ 2.02 |  | 2.00016 | 1.99916 | 1.99982 | 2.00003 | func |
-| settling_mismatch | ≤ 1.2 | mV |  |  | 0.01181 to 1.143 (40 samples) |  | settle |
+| model_agreement | ≤ 1.5 | mVrms | 0.2182 | 0.2518 | 0.0975 | 0.0759 | model |
+| model_pole | ≤ 0.005 |  | 1.46e-10 |  |  |  | modelpole |
+| logic_bench | ≤ 0 |  | 0 |  |  |  | logic |
+| logic_reset | ≤ 0 |  | 0 |  |  |  | logic |
+| flow_violations | ≤ 0 |  | 0 (see below) |  |  |  | flow |
+| flow_setup_slack | ≥ 0 | ns | 9.204 (see below) |  |  |  | flow |
+| flow_hold_slack | ≥ 0 | ns | 0.2055 (see below) |  |  |  | flow |
+| gain_range1 | ≥ 0.99 and ≤ 1.01 |  | 1.00003 | 0.999636 | 1.00001 | 1.00006 | func |
+| gain_range2 | ≥ 1.98 and ≤ 2.02 |  | 2.00016 | 1.99916 | 1.99982 | 2.00002 | func |
+| settling_mismatch | ≤ 1.2 | mV |  |  | 0.01349 to 0.8938 (40 samples) |  | settle |
 | hold_window | ≥ 6 | ns | 9.104 | 12.26 | 12.65 | 7.489 | phases |
 | hold_start | ≤ 5 | ns | 3.908 | 4.701 | 4.547 | 3.716 | phases |
 | non_overlap | ≥ 2 | ns | 2.42 | 3 | 2.779 | 2.364 | phases |
 | non_overlap_fall | ≥ 2 | ns | 8.314 | 11.29 | 11.72 | 6.839 | phases |
 | early_phase_lead | ≥ 1 | ns | 1.209 | 1.368 | 1.426 | 1.13 | phases |
 | ready_valid | ≤ 0 |  | 0 | 0 | 0 | 0 | start |
-| first_sample | ≤ 1.2 | mV | 0.8355 | 0.7806 | 0.0964 | 0.2002 | first |
+| first_sample | ≤ 1.2 | mV | 0.8372 | 0.7848 | 0.0979 | 0.1982 | first |
+| overrange_recovery | ≤ 2 |  | 1 | 1 | 1 | 1 | overrange |
+| memory_term | ≤ 0.001 |  | 4e-05 | 0.000147 | 3.9e-05 | 3.4e-05 | model |
 | core_settling | ≤ 1.2 | mV | 0.214 | 0.488 | 0.5926 | 0.285 | core_step |
 
 ## Use
@@ -66,7 +68,7 @@ Two commands serve most work. The first simulates the whole circuit at the typic
     make main
     make test
 
-The project needs ngspice, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Icarus Verilog, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. `make test` runs `signoff run` on both configurations: signoff/samplehold.toml holds every row of the specification on the whole circuit, and signoff/core.toml holds the drawn core to DRC in Magic and KLayout, LVS, extraction and a row of its own. The test command took 3232 s (54 minutes) on 8 cores in the run that made the results below, against the aim of about 30 minutes. The extracted core makes every whole-circuit transient about three times longer than the schematic did, and the longest benches were only shortened by a larger time-step cap, which left their figures within 2 uV.
+The project needs ngspice, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Icarus Verilog, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. `make test` runs `signoff run` on both configurations: signoff/samplehold.toml holds every row of the specification on the whole circuit, and signoff/core.toml holds the drawn core to DRC in Magic and KLayout, LVS, extraction and a row of its own. The test command took 5181 s (86 minutes) on 8 cores in the CI run of 5198fa3, the last whole run, against the aim of about 30 minutes: 2838 s for the rows of signoff/samplehold.toml and 2226 s for its planted faults, of which the memory-term fault reruns the model bench at four corners. The extracted core makes every whole-circuit transient about three times longer than the schematic did, and the longest benches were only shortened by a larger time-step cap, which left their figures within 2 uV.
 
 `make layout` draws the core into build/layout/sh_core.gds from layout/sh_core.tcl, and `make layout-png` redraws doc/sh_core_layout.png from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst.
 
@@ -118,6 +120,9 @@ tb/seq_tb.sv is the sequencer's self-checking testbench around the model and tb/
 `make model-records RUN=... LABEL=...` runs 1024-point spectra on the model with the parameters that a sign-off run fitted, into doc/model_records.rst, and `make plots RUN=...` draws the datasheet's plots from the run folders of a sign-off run. `make plots` needs matplotlib.
 
 ## Documents
+
+- doc/datasheet.md, the datasheet
+- doc/model_records.rst, 1024-point spectra on the model at each corner
 
 
 - doc/design_review.rst, the findings of the review of the plan and where each is covered

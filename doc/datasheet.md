@@ -1,0 +1,204 @@
+# jelsamplehold datasheet
+
+jelsamplehold is a fully differential switched-capacitor sample-and-hold for the column ADCs of image sensors, in SKY130 at 1.8 V. It takes one sample of the differential input each period of a 2 MHz clock and holds it on its outputs for a SAR array, with a gain of 1 or 2 selected by a pin. The output settles to 0.1% of a full-scale step within 200 ns of the start of the hold phase. A power-down input cuts the supply current to tens of nA, and the stage wakes with valid samples and ready asserted within six clock periods.
+
+The stage is non-resetting. Each held sample follows
+
+    Vout[n] = (1 - C3/C2) Vout[n-1] + (C1/C2) Vin[n-1]
+
+with C2 and C3 of 2 pF each and C1 of 2 pF in range 1 and 4 pF in range 2, so the output moves from the old sample straight to the new one. With C3 equal to C2 the stage is a delay of one period with a gain of C1/C2.
+
+Every figure below comes from the run named in the section "Source of the figures", unless another run is named beside it. Figures marked "extracted core" come from whole-circuit transients in which the OTA, its common-mode feedback and the capacitor array are simulated from the extraction of their layout (capacitance only), with the bias, phase generator and sequencer as schematics with estimated wire loads. Figures marked "model" come from the real-number model fitted at the same corner.
+
+## Block diagram
+
+```
+            clk ──► sh_phases ──► p1 p1e p2 (and complements) ───────────────┐
+                        ▲  run, rst, rngq                                    │
+   en, clk, range ──► sh_seq ──► pd ─────────────────────────┐               │
+          pok ─────────►└──► ready                           ▼               ▼
+   iref ──► sh_bias ──► vbp vcp vcn vbn vbcm vcmx pok ──► sh_ota ◄── sh_cmfb ◄── outp/outn, vcm
+                                                   ▲ xp/xn      │ vcmfb
+   inp, inn ─(1 kOhm)─► sh_array (C1a C1b C2 C3, switches) ◄────┴─► outp, outn (1 pF each)
+```
+
+The OTA is a folded cascode with a PMOS input pair, gain-boosted NMOS cascodes and switched-capacitor common-mode feedback. The OTA, the feedback and the array form one common-centroid core. sh_phases makes the non-overlapping sample phase p1, its early copy p1e for bottom-plate sampling and the hold phase p2 from the clock. sh_seq is the only logic, a small synchronous block routed in sky130_fd_sc_hd.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V nominal |
+| inp, inn | input | differential input, common mode at vcm |
+| outp, outn | output | differential output, common mode at vcm, for a SAR array of up to 1 pF per side |
+| vcm | input | 0.9 V common-mode reference, also the output level in reset |
+| iref | input | 10 uA reference current, sunk by the block; may be turned off in power-down |
+| clk | input | sample clock; sample phase while low, hold phase while high |
+| en | input | 1 runs, 0 powers down; asynchronous |
+| range | input | 0 selects gain 1, 1 selects gain 2 |
+| ready | output | 1 while the held samples are valid |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.71 | 1.8 | 1.89 | V |
+| temperature | -20 | 27 | 85 | C |
+| clock frequency, 50% duty | | 2 | | MHz |
+| reference current iref | | 10 | | uA |
+| vcm | | 0.9 | | V |
+| input source resistance, each side | | 1 | | kOhm |
+| load, each output | | 1 | | pF |
+| full-scale differential input, range 1 | -0.6 | | 0.6 | V |
+| full-scale differential input, range 2 | -0.3 | | 0.3 | V |
+| full-scale differential output | -0.6 | | 0.6 | V |
+
+Every figure was simulated at four corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high), ss_hot (ss, 1.71 V, 85 C, high) and ff_hot (ff, 1.89 V, 85 C, low).
+
+## Timing
+
+The sample phase p1 runs while clk is low and the hold phase p2 while it is high. The input is tracked onto C1 through the input gates during p1 and frozen when p1e falls, shortly after the rising clock edge. The input gates, C1 and the 1 kOhm source form a first-order tracking network, so the sample is the input at the fall of p1e delayed by the tracking time constant, 3.1 to 4.1 ns in range 1 and 5.6 to 7.0 ns in range 2 over the corners (model). In p2 the output moves to the new sample. The SAR array tracks the output during p2 and must sample it at the falling edge of clk and open its switch within 5 ns of that edge, because p1 starts at least 6 ns after it and disturbs the output.
+
+| parameter | min | typ | max | unit | source |
+|---|---|---|---|---|---|
+| rising clk to the start of p2 (hold_start, at most 5) | 3.716 | 3.908 | 4.701 | ns | phase generator loaded by the extracted core |
+| falling clk to the start of p1 (hold_window, at least 6) | 7.489 | 9.104 | 12.65 | ns | phase generator loaded by the extracted core |
+| end of p1 to the start of p2 (non_overlap, at least 2) | 2.364 | 2.42 | 3.0 | ns | phase generator loaded by the extracted core |
+| end of p2 to the start of p1 (non_overlap_fall, at least 2) | 6.839 | 8.314 | 11.72 | ns | phase generator loaded by the extracted core |
+| p1e falling ahead of p1 (early_phase_lead, at least 1) | 1.13 | 1.209 | 1.426 | ns | phase generator loaded by the extracted core |
+| rising clk to the sampling instant, p1e falling | 0.22 | 0.28 | 0.34 | ns | whole circuit, fitted by the model bench |
+| input tracking time constant, range 1 | 3.13 | 3.51 | 4.14 | ns | model |
+| input tracking time constant, range 2 | 5.56 | 6.16 | 7.04 | ns | model |
+| start of p2 to a valid output, within 1.2 mV of a full-scale step | | | 200 | ns | settling row |
+
+ready rises at a falling clock edge and marks the sample that the SAR array takes at that edge, and every sample after it while ready stays high. It falls at once when en falls.
+
+## Range pin
+
+range is registered at each falling clock edge, at the start of a sample phase, and applies from the sample taken in that phase. The first sample after a change of range is valid. The function bench changes range in mid-record, and every sample after the change enters the range-2 line fit of the function row.
+
+## Power-down and wake-up
+
+With en low the sequencer stops the phases with every array switch open and raises pd. The bias block holds the gates of the OTA's current sources on capacitors and cuts every current path, and iref may be turned off. The clock may keep running, since only the sequencer's clock gate sees it. When en rises, the bias returns and raises pok, the sequencer holds the stage in reset for one period with the phases running, releases it at the start of a sample phase, and raises ready at the end of the first hold phase.
+
+| parameter | min | typ | max | unit | source |
+|---|---|---|---|---|---|
+| en to ready after 100 us of power-down (wake_ready, at most 3) | 1.990 | 1.990 | 1.991 | us | extracted core in the whole circuit |
+| error of the held samples from 3 us after en (wake_error, at most 1.2) | 0.0083 | 0.25 | 0.25 | mV | extracted core in the whole circuit |
+| error of every sample that ready marks, cold enable and after power-down (first_sample, at most 1.2) | 0.092 | 0.84 | 0.84 | mV | extracted core in the whole circuit |
+| supply current in power-down, clock running, iref off (pd_current, at most 1) | 0.0146 | 0.0172 | 0.0556 | uA | extracted core in the whole circuit |
+| en to pok, cold enable | 1126 | 1259 | 1620 | ns | whole circuit, fitted by the model bench |
+| supply ramp to settled bias lines and output (startup, at most 10) | 2.51 | 2.51 | 4.01 | us | extracted core in the whole circuit |
+| samples that ready marks while more than 1.2 mV from settled, after a supply ramp (ready_valid, at most 0) | 0 | 0 | 0 | | extracted core in the whole circuit |
+
+## Electrical characteristics
+
+Minimum, typical (tt) and maximum over the four corners, and over both ranges and both signs where a row has them. Offset and gain are untrimmed.
+
+| row | limit | min | typ (tt) | max | unit | source | bench |
+|---|---|---|---|---|---|---|---|
+| function_tt | ≤ 1.2 | 0.27653 | 0.27653 | 0.27653 | mV | extracted core in the whole circuit | func |
+| function | ≤ 1.2 | 0.017776 | 0.27653 | 0.27653 | mV | extracted core in the whole circuit | func |
+| settling | ≤ 1.2 | 0.11423 | 0.19444 to 0.2399 | 0.62476 | mV | extracted core in the whole circuit | settle |
+| sfdr | ≥ 60 | 68.484 | 71.258 | 89.77 | dBc | extracted core in the whole circuit | sfdr |
+| sfdr_stretch | ≥ 66 (stretch) | 68.484 | 71.258 | 89.77 | dBc | extracted core in the whole circuit | sfdr |
+| gain_ratio | ≥ 1.99 and ≤ 2.01 | 2.0004 | 2.0004 to 2.001 | 2.001 |  | extracted core in the whole circuit, 20 fixed-seed mismatch samples | ratio |
+| offset | reported (stretch) | 2.6425 | 2.6425 | 2.6425 | mV | extracted core in the whole circuit, 20 fixed-seed mismatch samples | ratio |
+| wake_ready | ≤ 3 | 1.9901 | 1.9902 | 1.9906 | us | extracted core in the whole circuit | wake |
+| wake_error | ≤ 1.2 | 0.0083 | 0.25 | 0.25 | mV | extracted core in the whole circuit | wake |
+| pd_current | ≤ 1 | 0.014627 | 0.017204 | 0.055637 | uA | extracted core in the whole circuit | pd |
+| active_current | ≤ 700 | 422.32 | 422.32 | 422.32 | uA | extracted core in the whole circuit | active |
+| noise | ≤ 250 | 176.78 | 201.62 | 235.45 | uVrms | extracted core, .noise estimate | noise |
+| noise_stretch | ≤ 180 (stretch) | 176.78 | 201.62 | 235.45 | uVrms | extracted core, .noise estimate | noise |
+| phase_margin | ≥ 60 | 88.679 | 91.573 to 91.573 | 95.501 | deg | extracted core, loops opened | stb |
+| cm_phase_margin | ≥ 45 | 90.198 | 90.198 to 90.267 | 90.431 | deg | extracted core, loops opened | stb |
+| startup | ≤ 10 | 2.5055 | 2.5055 | 4.0055 | us | extracted core in the whole circuit | start |
+| model_agreement | ≤ 1.5 | 0.0759 | 0.2182 | 0.2518 | mVrms | model fitted to the extracted core | model |
+| model_pole | ≤ 0.005 | 1.46e-10 | 1.46e-10 | 1.46e-10 |  | model | modelpole |
+| logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL and model | logic |
+| logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL and model | logic |
+| flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed sequencer (signoff sim) | flow |
+| flow_setup_slack | ≥ 0 | 9.2037 | 9.2037 | 9.2037 | ns | routed sequencer, slow and fast corners (signoff sim) | flow |
+| flow_hold_slack | ≥ 0 | 0.2055 | 0.2055 | 0.2055 | ns | routed sequencer, slow and fast corners (signoff sim) | flow |
+| gain_range1 | ≥ 0.99 and ≤ 1.01 | 0.99964 | 1 | 1.0001 |  | extracted core in the whole circuit | func |
+| gain_range2 | ≥ 1.98 and ≤ 2.02 | 1.9992 | 2.0002 | 2.0002 |  | extracted core in the whole circuit | func |
+| settling_mismatch | ≤ 1.2 | 0.013487 |  | 0.89377 | mV | extracted core in the whole circuit, 20 fixed-seed mismatch samples | settle |
+| hold_window | ≥ 6 | 7.489 | 9.104 | 12.647 | ns | phase generator loaded by the extracted core | phases |
+| hold_start | ≤ 5 | 3.7159 | 3.9075 | 4.7007 | ns | phase generator loaded by the extracted core | phases |
+| non_overlap | ≥ 2 | 2.3643 | 2.4195 | 2.9999 | ns | phase generator loaded by the extracted core | phases |
+| non_overlap_fall | ≥ 2 | 6.839 | 8.314 | 11.723 | ns | phase generator loaded by the extracted core | phases |
+| early_phase_lead | ≥ 1 | 1.1304 | 1.2089 | 1.4256 | ns | phase generator loaded by the extracted core | phases |
+| ready_valid | ≤ 0 | 0 | 0 | 0 |  | extracted core in the whole circuit | start |
+| first_sample | ≤ 1.2 | 0.092 | 0.6816 to 0.8372 | 0.8372 | mV | extracted core in the whole circuit | first |
+| overrange_recovery | ≤ 2 | 1 | 1 to 1 | 1 |  | extracted core in the whole circuit | overrange |
+| memory_term | ≤ 0.001 | 3.4e-05 | 4e-05 | 0.000147 |  | model fitted to the extracted core | model |
+| core_settling | ≤ 1.2 | 0.21404 | 0.21404 | 0.59263 | mV | extracted core alone | core_step |
+
+Offset is reported untrimmed, with a standard deviation of 2.64 mV over 20 fixed-seed mismatch samples at tt (ratio). ngspice draws each device's mismatch in netlist order, so a change anywhere in the netlist changes the draws. The same 20 seeds gave 2.13 mV with the earlier synthesised sequencer (CI run of be12da6) and 2.77 mV with a routed one that held three delay cells (CI run of 5198fa3). The OTA alone, with its bias from ideal sources, gives 1.05 mV input-referred over 20 samples (`make offset`, recorded in doc/design_notes.rst). The capacitor matching in these samples follows the kit's combined MIM model, which draws 0.47% over the square root of the area in um2 for each cap_mim_m3_1 instance, so a 2 pF capacitor has a sigma of about 0.015%. The kit's older per-device model gives 2.8%, six times more, under which C3/C2 would leave about 1.5 mV of a full step in the next sample at one sigma.
+
+Noise is an estimate from .noise of the frozen hold-phase and sample-phase networks plus the kT/C of each sampling phase, since ngspice has no periodic noise analysis and its devices make no noise in a transient.
+
+## Over-range input
+
+An input sample of 1.5 times full scale (0.9 V differential output) stays within the output swing, and the next sample is within 1.2 mV of its value, so the stage recovers in one sample at every corner and in both ranges (overrange), with the sample after it at most 0.67 mV from mid-scale. The model reproduces the count of one sample (model). The differential output saturates at 1.15 to 1.18 V (model). Beyond that the sample after the overdrive keeps 0.29 to 0.31 of the overdrive (model) and the stage recovers in two samples, as seen at 2 and 3 times full scale at tt and ss_cold (overrange with its scale parameter at 2 and 3, runs made while designing).
+
+## Real-number model
+
+model/sh_model.sv computes each held sample from the stage equation with the gain, offset and memory term of each range, tracks the input through a first-order network up to the sampling instant, moves the output in the hold phase at the slew rate and then with one time constant, clips it at the output swing, and carries part of an overdrive into the next sample. pok rises a wake time after the bias returns, and seeded input-referred noise can be switched on. Its parameters are fitted at each corner from whole-circuit simulations on the extracted core, and the model with its noise off is compared with the transistors on the held samples of the 64-point SFDR record.
+
+| parameter | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| gain, range 1 |  | 1.00014 | 0.99980 | 1.00002 | 1.00011 |
+| gain, range 2 |  | 2.00008 | 1.99937 | 1.99985 | 1.99988 |
+| output offset, range 1 | mV | 0.046 | 0.070 | 0.038 | 0.010 |
+| output offset, range 2 | mV | -0.068 | -0.044 | -0.056 | -0.102 |
+| memory term, range 1 |  | -1.78e-05 | 7.74e-05 | -1.89e-08 | 1.61e-05 |
+| memory term, range 2 |  | -3.98e-05 | 1.47e-04 | 3.89e-05 | -3.42e-05 |
+| rising clk to the sampling instant (p1e falls) | ns | 0.28 | 0.33 | 0.34 | 0.22 |
+| input tracking time constant, range 1 | ns | 3.51 | 4.06 | 4.14 | 3.13 |
+| input tracking time constant, range 2 | ns | 6.16 | 6.93 | 7.04 | 5.56 |
+| rising clk to the start of p2 | ns | 3.92 | 4.72 | 4.56 | 3.72 |
+| falling clk to the start of p1 | ns | 9.11 | 12.26 | 12.65 | 7.49 |
+| differential slew rate | V/us | 23.4 | 21.2 | 20.1 | 23.1 |
+| hold-phase time constant, range 1 | ns | 14.8 | 20.4 | 18.0 | 15.2 |
+| hold-phase time constant, range 2 | ns | 19.7 | 20.4 | 22.9 | 20.2 |
+| differential output swing | V | 1.176 | 1.184 | 1.146 | 1.151 |
+| share of an overdrive in the next sample |  | 0.299 | 0.291 | 0.289 | 0.312 |
+| en to pok, cold enable | ns | 1259 | 1126 | 1620 | 1557 |
+| input-referred noise (noise bench estimate) | uVrms | 201.6 | 176.8 | 212.6 | 235.5 |
+| model against transistors, 64-point record | mVrms | 0.218 | 0.252 | 0.098 | 0.076 |
+| samples to recover from 1.5 times full scale |  | 1 | 1 | 1 | 1 |
+
+The wake time is that of a cold enable, from en to pok. Over the held samples of the 64-point record the model agrees with the transistors within 0.26 mV rms (model_agreement). Run alone with C3/C2 of 0.5, 0.75 and 1.25, the pole of its step response matches 1 - C3/C2 within 1.5e-10 (model_pole). Long records on the model are in doc/model_records.rst.
+
+The model holds no distortion term and no start-up tail of the offset. In range 1 the offset approaches its settled value by a factor of about 0.87 per period after enable, from about 1 mV at the first valid sample, which the first-sample row includes and the model does not.
+
+## Plots
+
+Full-scale settling steps in both ranges at the slowest corner:
+
+![settling](settling.png)
+
+64-point spectrum of the held samples at the corner of the lowest SFDR:
+
+![spectrum](spectrum.png)
+
+Wake-up after 100 us of power-down, with ready:
+
+![wake-up](wake.png)
+
+Model against the transistors over the 64-point record at the corner of the largest difference:
+
+![model](model.png)
+
+Layout of the core (270 by 362 um):
+
+![layout](sh_core_layout.png)
+
+## Layout
+
+The core is one common-centroid cell drawn by layout/sh_core.tcl with the kit's device generators. The OTA sits above the 8 by 4 array of 0.5 pF MIM units, which is ringed by grounded dummies. sh_bias, sh_phases and sh_seq are not drawn yet and are simulated as schematics with estimated wire loads. sh_phases switches a few mA in about 0.15 ns and will need its own supply routing when it is drawn.
+
+## Source of the figures
+
+Every figure in this datasheet, unless another run is named beside it, comes from `make test` run by .ci/run in a fresh clone of commit 115fa15, from build/signoff/samplehold and build/signoff/core of that run. The commits after it change the flow script, the flow bench's time-out and the documents, and leave every netlist as it was. In that run the flow bench gave no figure, because Yosys hung in the flow's synthesis (doc/design_notes.rst), and the flow figures come from `signoff sim signoff/samplehold.toml flow` with flow/run.sh as committed, run three times in the same empty environment as .ci/run with the same result each time. The electrical characteristics and the model's parameters were typed out by scripts/results_table.py from the run's values.csv and the model bench's printed figures, the plots were drawn by scripts/plots.py (`make plots`) from its run folders, and doc/model_records.rst was written by `make model-records` from its fitted parameters. The layout plot was drawn by `make layout-png` from the layout that the same commit builds.
