@@ -20,7 +20,7 @@ With C3 equal to C2 it is a delay of one period with gain C1/C2. The output move
 
 ## Results
 
-Every figure below comes from `make test` run by .ci/run in a fresh clone of commit 115fa15 (build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv of that run), typed out by scripts/results_table.py, except the three flow rows. The commits after it change the flow script, the flow bench's time-out, the documents and the table scripts, and leave every netlist as it was. Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The model rows come from the real-number model fitted at each corner, the logic rows from Icarus and the flow rows from the routed sequencer. In that run signoff/core.toml gave SIGNOFF PASS, and the rows of signoff/samplehold.toml were all met except the three flow rows, which gave no value because Yosys hung in the flow's synthesis (doc/design_notes.rst, "Synthesis hung in the flow bench"). The run was then stopped during its fault checks. With flow/run.sh as committed, `signoff sim signoff/samplehold.toml flow` in the same empty environment as .ci/run printed 0 violations, 9.2037 ns of setup slack and 0.2055 ns of hold slack in each of three runs, and those are the figures of the flow rows above. The planted faults were last run whole in the CI run of 5198fa3, where all three of signoff/samplehold.toml were caught; they touch only sh_top and rtl/sh_seq.sv, which have not changed since. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three. doc/datasheet.md gives the same figures as minimum, typical and maximum.
+Every figure below comes from `make test` run by .ci/run in a fresh clone of commit 115fa15 (build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv of that run), typed out by scripts/results_table.py, except the three flow rows. The commits after it change the flow script, the flow bench's time-out, the documents and the table scripts, and leave every netlist as it was. Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The model rows come from the real-number model fitted at each corner, the logic rows from Icarus and the flow rows from the routed sequencer. In that run signoff/core.toml gave SIGNOFF PASS, and the rows of signoff/samplehold.toml were all met except the three flow rows, which gave no value because Yosys hung in the flow's synthesis (doc/design_notes.rst, "Synthesis hung in the flow bench"). The run was then stopped during its fault checks. With flow/run.sh as committed, `signoff sim signoff/samplehold.toml flow` in the same empty environment as .ci/run printed 0 violations, 9.2037 ns of setup slack and 0.2055 ns of hold slack in each of three runs, and those are the figures of the flow rows above. The CI run of 6c921b7, which holds the flow script as committed, gave the same figures for every row, the flow rows included, and met all 32 rows of signoff/samplehold.toml; its fault checks were still running when this table was written. The planted faults were last run whole in the CI run of 5198fa3, where all three of signoff/samplehold.toml were caught; they touch only sh_top and rtl/sh_seq.sv, which have not changed since. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three. doc/datasheet.md gives the same figures as minimum, typical and maximum.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|---|

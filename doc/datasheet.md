@@ -201,4 +201,4 @@ The core is one common-centroid cell drawn by layout/sh_core.tcl with the kit's 
 
 ## Source of the figures
 
-Every figure in this datasheet, unless another run is named beside it, comes from `make test` run by .ci/run in a fresh clone of commit 115fa15, from build/signoff/samplehold and build/signoff/core of that run. The commits after it change the flow script, the flow bench's time-out and the documents, and leave every netlist as it was. In that run the flow bench gave no figure, because Yosys hung in the flow's synthesis (doc/design_notes.rst), and the flow figures come from `signoff sim signoff/samplehold.toml flow` with flow/run.sh as committed, run three times in the same empty environment as .ci/run with the same result each time. The electrical characteristics and the model's parameters were typed out by scripts/results_table.py from the run's values.csv and the model bench's printed figures, the plots were drawn by scripts/plots.py (`make plots`) from its run folders, and doc/model_records.rst was written by `make model-records` from its fitted parameters. The layout plot was drawn by `make layout-png` from the layout that the same commit builds.
+Every figure in this datasheet, unless another run is named beside it, comes from `make test` run by .ci/run in a fresh clone of commit 115fa15, from build/signoff/samplehold and build/signoff/core of that run. The commits after it change the flow script, the flow bench's time-out and the documents, and leave every netlist as it was. In that run the flow bench gave no figure, because Yosys hung in the flow's synthesis (doc/design_notes.rst), and the flow figures come from `signoff sim signoff/samplehold.toml flow` with flow/run.sh as committed, run three times in the same empty environment as .ci/run with the same result each time. The CI run of 6c921b7, with that script, gave the same figures for every row, the flow rows included. The electrical characteristics and the model's parameters were typed out by scripts/results_table.py from the run's values.csv and the model bench's printed figures, the plots were drawn by scripts/plots.py (`make plots`) from its run folders, and doc/model_records.rst was written by `make model-records` from its fitted parameters. The layout plot was drawn by `make layout-png` from the layout that the same commit builds.
