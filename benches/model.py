@@ -145,16 +145,16 @@ def fit(folder, vdd):
     outputs, samples = held_by_index(wave)
     level = vdd / 2
     time = wave.time
-    rises = modelfit.crossing_times(time, wave.vclk, level, rising=True)
-    falls = modelfit.crossing_times(time, wave.vclk, level, rising=False)
+    rises = held.crossings(time, wave.vclk, level, rising=True)
+    falls = held.crossings(time, wave.vclk, level, rising=False)
 
     parameters = {
-        "APERTURE_NS": modelfit.mean_delay(rises, modelfit.crossing_times(time, extra["vp1e"], level, False), 20e-9),
-        "HOLD_START_NS": modelfit.mean_delay(rises, modelfit.crossing_times(time, extra["vp2"], level, True), 20e-9),
-        "SAMPLE_START_NS": modelfit.mean_delay(falls, modelfit.crossing_times(time, extra["vp1"], level, True), 40e-9),
+        "APERTURE_NS": modelfit.mean_delay(rises, held.crossings(time, extra["vp1e"], level, False), 20e-9),
+        "HOLD_START_NS": modelfit.mean_delay(rises, held.crossings(time, extra["vp2"], level, True), 20e-9),
+        "SAMPLE_START_NS": modelfit.mean_delay(falls, held.crossings(time, extra["vp1"], level, True), 40e-9),
     }
-    pok = modelfit.crossing_times(time, extra["vpok"], level, rising=True)
-    enable = modelfit.crossing_times(time, extra["ven"], level, rising=True)
+    pok = held.crossings(time, extra["vpok"], level, rising=True)
+    enable = held.crossings(time, extra["ven"], level, rising=True)
     if not pok.size or not enable.size:
         raise FitError("pok or en never rises")
     parameters["WAKE_NS"] = pok[0] - enable[0]

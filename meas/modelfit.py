@@ -12,17 +12,6 @@ class FitError(Exception):
     pass
 
 
-def crossing_times(time, value, level, rising):
-    """Times at which value crosses level, linearly interpolated."""
-    if rising:
-        index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
-    else:
-        index = np.nonzero((value[:-1] >= level) & (value[1:] < level))[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def mean_delay(edges, later, limit):
     """Mean delay from each edge to the first crossing of later within limit after it."""
     delays = []

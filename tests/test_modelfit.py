@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "meas"))
 
+import held  # noqa: E402
 import modelfit  # noqa: E402
 from modelfit import FitError  # noqa: E402
 
@@ -117,8 +118,8 @@ def test_clock_delays():
     time = np.linspace(0, 2e-6, 200001)
     clock = ((time - 250e-9) % 500e-9 < 250e-9) & (time >= 250e-9)
     phase = ((time - 253e-9) % 500e-9 < 240e-9) & (time >= 253e-9)
-    rises = modelfit.crossing_times(time, clock.astype(float), 0.5, rising=True)
-    later = modelfit.crossing_times(time, phase.astype(float), 0.5, rising=True)
+    rises = held.crossings(time, clock.astype(float), 0.5, rising=True)
+    later = held.crossings(time, phase.astype(float), 0.5, rising=True)
     assert modelfit.mean_delay(rises, later, 20e-9) == pytest.approx(3e-9, abs=2e-11)
     with pytest.raises(FitError):
         modelfit.mean_delay(rises, later, 1e-9)
