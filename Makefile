@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists netlist-check seq seq-check flow layout layout-png pytest signoff test main crossings ron ota-op offset bias-droop model-records plots clean
+.PHONY: all netlists netlist-check seq seq-check flow layout extracted layout-png pytest signoff test main crossings ron ota-op offset bias-droop model-records plots clean
 
 GENERATED := sh_array sh_phases
 
@@ -54,6 +54,15 @@ build/layout/sh_core.gds: layout/sh_core.tcl
 
 layout: build/layout/sh_core.gds
 
+# the extracted core with its parallel units merged, which every bench simulates; never committed
+build/extracted/sh_core_merged.spice: build/layout/sh_core.gds scripts/merge_parallel.py
+	@mkdir -p build/extracted
+	signoff extract -D merged= signoff/core.toml sh_core > build/extracted/extract.log 2>&1 || \
+		{ tail -20 build/extracted/extract.log; exit 1; }
+	$(PYTHON) scripts/merge_parallel.py build/extracted/sh_core.spice $@
+
+extracted: build/extracted/sh_core_merged.spice
+
 layout-png: build/layout/sh_core.gds
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< doc/sh_core_layout.png
 
@@ -68,8 +77,8 @@ signoff:
 	done
 
 test:
-	rm -rf build/seq build/netlists build/layout
-	$(MAKE) netlist-check seq-check layout
+	rm -rf build/seq build/netlists build/layout build/extracted
+	$(MAKE) netlist-check seq-check extracted
 	$(MAKE) pytest
 	$(MAKE) signoff
 
@@ -87,24 +96,24 @@ plots:
 	$(PYTHON) scripts/plots.py $(RUN)
 
 # whole circuit at the typical corner
-main: seq-check
+main: seq-check extracted
 	signoff sim $(CONFIG) func --corner tt
 
 # each block's shortest bench at the crossings of the ranges, tabled in doc/crossings.rst
-crossings: layout
+crossings: extracted
 	$(PYTHON) scripts/crossings.py
 
 # design review records
-ron:
+ron: extracted
 	signoff sim $(CONFIG) ron --corner ss_cold
 
-ota-op:
+ota-op: extracted
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) ota_op --corner $$corner || exit 1; done
 
-offset:
+offset: extracted
 	signoff sim $(CONFIG) offset --corner tt --samples 20 --schematic
 
-bias-droop:
+bias-droop: extracted
 	signoff sim $(CONFIG) bias_droop --corner ff_hot
 
 clean:

@@ -106,15 +106,39 @@ def pwl(name, nodes, points, scale=1.0):
     return "\n".join(lines)
 
 
-def run_ngspice(folder, name, deck_text):
+def start_ngspice(folder, name, deck_text):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-        raise BenchError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
-    return log
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def run_ngspice_all(runs):
+    """Run each (folder, name, deck text) as its own ngspice at once, wait for all, and return their logs."""
+    processes = []
+    try:
+        for folder, name, deck_text in runs:
+            processes.append(start_ngspice(folder, name, deck_text))
+        for process in processes:
+            process.wait()
+    except BaseException:
+        # leave no simulation running behind a bench that stops
+        for process in processes:
+            process.kill()
+            process.wait()
+        raise
+
+    logs = []
+    for (folder, name, _), process in zip(runs, processes):
+        log = (folder / f"{name}.log").read_text()
+        if process.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
+            raise BenchError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
+        logs.append(log)
+    return logs
+
+
+def run_ngspice(folder, name, deck_text):
+    return run_ngspice_all([(folder, name, deck_text)])[0]
 
 
 def deck(path, header, netlist):
@@ -140,6 +164,26 @@ def held_by_index(wave):
     return dict(zip(sample_index(samples.rise, FIRST_RISE), samples.vout)), samples
 
 
+def held_output(outputs, k):
+    if k not in outputs:
+        raise FitError(f"no held sample {k} in the fit record")
+    return outputs[k]
+
+
+def linear_samples(sequence, pin):
+    """Levels of one range that follow a sample of the same range that was not over-range."""
+    indices = [k for k, (p, _, _) in enumerate(sequence) if p == pin]
+    after_over = {k + 1 for k in indices if sequence[k][1] == "over"}
+    return [k for k in indices if sequence[k][1] == "level" and k not in after_over and k > indices[0]]
+
+
+def fit_linear(sequence, outputs, pin):
+    """Gain, memory and offset of one range from the held samples of its levels."""
+    linear = linear_samples(sequence, pin)
+    return modelfit.linear([held_output(outputs, k) for k in linear], [held_output(outputs, k - 1) for k in linear],
+                           [sequence[k][2] for k in linear])
+
+
 def fit(folder, vdd):
     wave, extra = load_columns(folder / "wave.dat", ["ven", "vpok", "vp1e", "vp1", "vp2"])
     outputs, samples = held_by_index(wave)
@@ -160,19 +204,14 @@ def fit(folder, vdd):
     parameters["WAKE_NS"] = pok[0] - enable[0]
 
     def output(k):
-        if k not in outputs:
-            raise FitError(f"no held sample {k} in the fit record")
-        return outputs[k]
+        return held_output(outputs, k)
 
     points, _, tones = stimulus(FIT_SEQUENCE)
     events, next_errors, clipped = [], [], []
     for pin in (0, 1):
         indices = [k for k, (p, kind, _) in enumerate(FIT_SEQUENCE) if p == pin]
-        first = indices[0]
-        after_over = {k + 1 for k in indices if FIT_SEQUENCE[k][1] == "over"}
-        linear = [k for k in indices if FIT_SEQUENCE[k][1] == "level" and k not in after_over and k > first]
-        gain, memory, offset = modelfit.linear(
-            [output(k) for k in linear], [output(k - 1) for k in linear], [FIT_SEQUENCE[k][2] for k in linear])
+        linear = linear_samples(FIT_SEQUENCE, pin)
+        gain, memory, offset = fit_linear(FIT_SEQUENCE, outputs, pin)
         suffix = str(pin + 1)
         parameters["GAIN" + suffix] = gain
         parameters["MEMORY" + suffix] = memory
@@ -224,8 +263,7 @@ def fit(folder, vdd):
     return parameters
 
 
-def noise_uv(folder, header, netlist):
-    log = run_ngspice(folder, "noise", deck(ROOT / "benches/noise.sp", header, netlist))
+def noise_uv(log):
     found = re.findall(r"^vn_uv = (\S+)\s*$", log, re.MULTILINE)
     if len(found) != 1:
         raise BenchError("the noise deck printed no vn_uv")
@@ -296,21 +334,25 @@ def main():
         return 1
 
     try:
-        # block simulations at this corner
+        # block simulations at this corner, each its own ngspice
         points, ranges, _ = stimulus(FIT_SEQUENCE)
         if len(FIT_SEQUENCE) * PERIOD + FIRST_FALL - PERIOD + held.HOLD_DELAY > FIT_STOP:
             raise BenchError("the fit sequence outlasts the fit deck")
         fit_folder = folder / "fit"
-        fit_folder.mkdir(exist_ok=True)
+        noise_folder = folder / "noise"
+        sfdr_folder = folder / "sfdr"
+        for run_folder in (fit_folder, noise_folder, sfdr_folder):
+            run_folder.mkdir(exist_ok=True)
         (fit_folder / "stimulus.sp").write_text(
             pwl("vd", "vd 0", points) + "\n" + pwl("vrange", "ranges 0", ranges, scale=vdd) + "\n")
-        run_ngspice(fit_folder, "run", deck(ROOT / "benches/model_fit.sp", header, netlist))
+        _, noise_log, _ = run_ngspice_all([
+            (fit_folder, "run", deck(ROOT / "benches/model_fit.sp", header, netlist)),
+            (noise_folder, "noise", deck(ROOT / "benches/noise.sp", header, netlist)),
+            (sfdr_folder, "run", deck(ROOT / "benches/sfdr.sp", header, netlist)),
+        ])
         parameters = fit(fit_folder, vdd)
-        parameters["NOISE_UV"] = noise_uv(folder, header, netlist)
+        parameters["NOISE_UV"] = noise_uv(noise_log)
 
-        sfdr_folder = folder / "sfdr"
-        sfdr_folder.mkdir(exist_ok=True)
-        run_ngspice(sfdr_folder, "run", deck(ROOT / "benches/sfdr.sp", header, netlist))
         transistors = held.held_samples(held.load(sfdr_folder / "wave.dat"),
                                         minimum=SFDR_SKIP + SFDR_POINTS).after(SFDR_SKIP)
         record = dict(zip(sample_index(transistors.fall[:SFDR_POINTS], FIRST_FALL), transistors.vout[:SFDR_POINTS]))

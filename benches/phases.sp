@@ -3,10 +3,10 @@ vdd vdd 0 {vdd}
 vphases vdd vddphases 0
 vcore vdd vddcore 0
 
-* clock with real edges, run falls after three periods
+* clock with real edges, run falls in the third sample phase, after the last timing read
 vclock clksrc 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
 rclock clksrc clk 50
-vrun run 0 pwl(0 {vdd} 1600n {vdd} 1601n 0)
+vrun run 0 pwl(0 {vdd} 1100n {vdd} 1101n 0)
 vrange rngq 0 {vdd}
 vreset rst 0 0
 
@@ -44,7 +44,7 @@ cwresb resb 0 30f
 
 .control
 save vdd clk p1 p1b p1e p2 p2b p1r p1rb p2r vphases#branch vdd#branch vcore#branch
-tran 20p 3100n 0 50p
+tran 20p 2000n 0 50p
 
 * second period, clock rises at 750 ns and falls at 1000 ns
 meas tran vsupply find v(vdd) at=10n
@@ -95,22 +95,22 @@ echo "gap_rise_p1r_ns = $&gap_rise_r_ns"
 echo "gap_rise_b_ns = $&gap_rise_b_ns"
 echo "gap_fall_b_ns = $&gap_fall_b_ns"
 
-* supply current of sh_phases over periods two and three
-meas tran qphases integ vphases#branch from=500n to=1500n
-let idd_ua = qphases/1u*1e6
+* supply current of sh_phases over period two
+meas tran qphases integ vphases#branch from=500n to=1000n
+let idd_ua = qphases/500n*1e6
 echo "idd_ua = $&idd_ua"
 
 * both blocks with run low and the clock still running
-meas tran qoff integ vdd#branch from=2000n to=3000n
-meas tran qoffphases integ vphases#branch from=2000n to=3000n
-let idd_pd_na = -qoff/1u*1e9
-let idd_pd_phases_na = qoffphases/1u*1e9
+meas tran qoff integ vdd#branch from=1500n to=2000n
+meas tran qoffphases integ vphases#branch from=1500n to=2000n
+let idd_pd_na = -qoff/500n*1e9
+let idd_pd_phases_na = qoffphases/500n*1e9
 echo "idd_pd_na = $&idd_pd_na"
 echo "idd_pd_phases_na = $&idd_pd_phases_na"
-meas tran p1pd max v(p1) from=2000n to=3000n
-meas tran p2pd max v(p2) from=2000n to=3000n
-meas tran p1epd max v(p1e) from=2000n to=3000n
-meas tran p1bpd min v(p1b) from=2000n to=3000n
+meas tran p1pd max v(p1) from=1500n to=2000n
+meas tran p2pd max v(p2) from=1500n to=2000n
+meas tran p1epd max v(p1e) from=1500n to=2000n
+meas tran p1bpd min v(p1b) from=1500n to=2000n
 echo "pd_p1_max_v = $&p1pd"
 echo "pd_p2_max_v = $&p2pd"
 echo "pd_p1e_max_v = $&p1epd"
