@@ -31,6 +31,8 @@ son outn vcm res 0 swres
 cl1 outp 0 1p
 cl2 outn 0 1p
 
+.option klu
+
 .control
 set num_threads=1
 save vbp vbn vcp vcmfb outp outn pok vdd#branch

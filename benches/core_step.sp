@@ -52,6 +52,8 @@ rinn sign inn 1k
 vrange vrange 0 {vdd}
 rrange vrange 0 1meg
 
+.option klu
+
 .control
 save v(clk) v(vd) v(outp) v(outn) v(vrange)
 tran 1n 9.1u 0 5n

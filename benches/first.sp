@@ -29,6 +29,8 @@ bsign sign 0 v=0.9-v(vd)/2
 rinp sigp inp 1k
 rinn sign inn 1k
 
+.option klu
+
 .control
 save v(outp) v(outn) v(ready)
 tran 2n 112.6u 0 50n

@@ -47,6 +47,8 @@ bsign sign 0 v=0.9-v(vd)/2
 rinp sigp inp 1k
 rinn sign inn 1k
 
+.option klu
+
 .control
 save v(clk) v(vd) v(outp) v(outn) v(range) v(ready)
 tran 1n 12.6u 0 5n

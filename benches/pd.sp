@@ -24,6 +24,8 @@ bsign sign 0 v=0.9-v(vd)/2
 rinp sigp inp 1k
 rinn sign inn 1k
 
+.option klu
+
 .control
 save i(vdd)
 tran 2n 23u 0 20n

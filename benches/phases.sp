@@ -42,6 +42,8 @@ cwp2r p2r 0 20f
 cwres res 0 30f
 cwresb resb 0 30f
 
+.option klu
+
 .control
 save vdd clk p1 p1b p1e p2 p2b p1r p1rb p2r vphases#branch vdd#branch vcore#branch
 tran 20p 2000n 0 50p

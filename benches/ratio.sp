@@ -30,6 +30,8 @@ bsign sign 0 v=0.9-v(vd)/2
 rinp sigp inp 1k
 rinn sign inn 1k
 
+.option klu
+
 .control
 save v(clk) v(outp) v(outn)
 tran 1n 8.6u 0 5n

@@ -26,6 +26,8 @@ bsign sign 0 v=0.9-v(vd)/2
 rinp sigp inp 1k
 rinn sign inn 1k
 
+.option klu
+
 .control
 save v(clk) v(ready) v(outp) v(outn) v(xdut.vbp) v(xdut.vcp) v(xdut.vcn) v(xdut.vbn) v(xdut.vbcm) v(xdut.vcmx)
 tran 2n 16u 0 2n uic

@@ -54,7 +54,7 @@ def main():
         entry[1] += cpu
         entry[2] = max(entry[2], span)
 
-    print("| bench | runs | CPU minutes | longest run, minutes |")
+    print("| bench | runs | process minutes | longest run, minutes |")
     print("|---|---|---|---|")
     for name, (count, cpu, longest) in sorted(totals.items(), key=lambda item: -item[1][1]):
         print(f"| {name} | {count} | {cpu:.1f} | {longest:.1f} |")
