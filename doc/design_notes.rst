@@ -114,6 +114,24 @@ Parallel runs of one bench
 Command benches without the run's ngspice settings
    ngspice reads .spiceinit from its working folder, and the command benches ran it in their own folders, where signoff had written none. The loop-gain deck therefore ran with ngspice's defaults and not with ``set num_threads=1`` and the behaviour that the plain decks get, and a fit deck run that way showed two threads. benches/stb.py and benches/model.py now write the same settings into each folder that they run ngspice in.
 
+Sign-off run three times its aim
+   The test command took 5181 s in the CI run of 5198fa3 and 5770 s in that of 0805af8, against an aim of 30 minutes. A whole-circuit transient on the extracted core spent its time evaluating devices, and the extraction held each drawn unit as its own instance (429 devices in the core). The planted fault on the model reran the whole model bench at four corners, the other circuit fault reran func at four corners, and the model bench ran its fit record, noise deck and 64-point record one after another. scripts/merge_parallel.py now writes the core's extraction with each group of parallel devices of equal size as one kit instance with m=N mult=N, which keeps the mismatch of the whole group, and drops devices whose terminals all sit on one net. The core becomes 122 instances, and signoff matches the merged netlist against the schematic before every run. sh_bias writes its six groups of parallel units the same way (132 devices as 120 instances), and sh_phases has no such group. func at tt took 109 s against 206 s on an otherwise idle machine, and 127 s against 255 s with both run side by side (``signoff sim``, merged core and merged sh_bias against the netlists of 0805af8). The model bench starts its three decks as separate ngspice processes and took 8.0 min at tt against 14.5 min. The faults now aim at rows that run at tt alone (gain_range2_tt and memory_term_tt), phases lets run fall 90 ns after its last timing read and reads the idle current over one period, which took 60 s against 92 s at tt with the same timing figures, and settling_mismatch runs range 2 alone. In the CI run of 1677362 the test command took 2189 s, of which 1955 s for the rows of samplehold.toml and 107 s for its faults, against 3885 s and 1783 s in that of 0805af8. The rows kept all 8 cores busy to the end, so the run time follows the sum of the simulations. With the transients on KLU ("Sparse solver of the transients") the CI run of 1f56170 took 1547 s, of which 1347 s for the rows and 76 s for the faults.
+
+Merged netlists against separate units
+   At tt the CI run of 1677362, with the merged core and sh_bias, gave against that of 115fa15, with every unit its own instance: function 0.2783 against 0.2765 mV, settling 0.2394 against 0.2399 mV, wake_error 0.2377 against 0.2500 mV, first_sample 0.8193 against 0.8372 mV, pd_current 0.01699 against 0.0172 uA, model_agreement 0.2180 against 0.2182 mVrms and core_settling 0.2145 against 0.2140 mV. sfdr, noise, active current, both phase margins, startup, both gains, the phase timing and the memory term agree to the printed digits. Every move is under 20 uV, below the 0.1 mV that a reltol of 1e-4 leaves on a 1 V output. Over the 20 fixed-seed samples the offset sigma is 2.72 mV against 2.64 mV, where a sigma from 20 samples has a standard error of about 0.44 mV, and gain_ratio spans 2.0003 to 2.0008 against 2.0004 to 2.0010 (ratio at tt). settling_mismatch spans 0.19 to 0.89 mV in range 2 against 0.013 to 0.894 mV over both ranges (settle at ss_hot).
+
+Circuit faults on one corner
+   p1r and p2r crossed at the core leave function_tt at 0.347 mV, since the range-2 samples still lie on a straight line, but move the range-2 gain to 1.0058 (func at tt). That fault is caught by gain_range2_tt, which binds the same figure at tt alone. With p1 and p1e swapped the memory term of the short fit record (the bench memory, 9.6 us of level steps in both ranges) is 0.0102 against 0.000046 without the fault, and the fault is caught by memory_term_tt. The long fit record of the model bench gave 0.000040 at tt, and the range-1 offset of the short record is 0.059 mV against 0.046 mV there, because its range-1 samples start at 6.5 us, nearer the offset tail after enable.
+
+Merged netlist of a layout that does not match
+   ``signoff extract`` runs the match before it writes the netlist, so ``make extracted`` stops on a layout that differs from its schematic. The layout fault therefore keeps ``make layout`` as its build, and it is caught by LVS on Magic's own extraction.
+
+Sequencer cost in the whole circuit
+   Over the first 4 us of func at tt, with all variants run side by side, the whole circuit took 25.3 s, the circuit with the sequencer replaced by sources 12.1 s and the sequencer alone with ideal inputs 4.7 s. An iteration took 1.2 ms in the whole circuit and 0.45 ms without the sequencer, so the 290 kit transistors of the routed sequencer take about 60% of each iteration. The sequencer's clock or pok from an ideal source (25.2 s and 32.9 s) and an abstol of 1 pA (27.1 s) did not help. A first series of these runs, made while other simulations loaded the machine unevenly, had pointed to a large extra cost where the sequencer's inputs follow the analog nodes, and it did not hold when repeated side by side.
+
+Sparse solver of the transients
+   The whole circuit makes a matrix of about 3200 equations, which ngspice factors with its default sparse solver. KLU took func at tt in 81 s against 110 s side by side, with err_mv 0.27825 against 0.27833 mV and the same gains. Every transient deck now sets ``.option klu``, and the noise, loop-gain and operating-point decks keep the default solver, since KLU breaks .noise and those decks are short. Against the CI run of 1677362 on the default solver, the CI run of 1f56170 on KLU moved every voltage figure at the corners by under 10 uV and sfdr by under 0.05 dB. pd_current rose from 0.0170 to 0.0196 uA at tt and from 0.0556 to 0.0582 uA at ff_hot, against 1 uA. In the ratio bench 19 of the 20 mismatch samples moved by under 1 uV, but in sample 13 the range-1 gain went from 1.00003 to 1.00062 and the offset from -2.83 to -2.09 mV, so the gain ratio's lowest sample fell from 2.0003 to 1.9995 and the offset sigma from 2.72 to 2.69 mV. The range-1 samples of that bench are read 1.5 to 3.5 us after ready, within the slow offset tail that range 1 shows after enable ("Offset fitted on a start-up tail"), and in that sample the tail came out differently under the two solvers. A first comparison, 137 s against 109 s, had been made at different loads and had kept KLU out. A vntol of 1 uV (106 s against 97 s) and Gear integration (150 s against 118 s, and settling at ss_hot in range 2 moved from 0.625 to 0.582 mV) were tried side by side and kept out.
+
 Real-number model
 -----------------
 

@@ -1,7 +1,7 @@
 Long records on the model
 =========================
 
-Made by ``make model-records`` from the model parameters that the CI run of commit 115fa15 fitted at each corner.
+Made by ``make model-records`` from the model parameters that the CI run of 1f56170 fitted at each corner.
 Each record is a 1024-point coherent spectrum of the held samples, tone in bin 461 of 2 MS/s at 0.55 V peak in range 1 and 0.275 V in range 2 (1.1 Vppd at the output).
 The model holds no distortion term, so its spectrum shows the seeded noise, and with the noise off what remains lies 100 dB or more below the tone.
 
@@ -17,9 +17,9 @@ The model holds no distortion term, so its spectrum shows the seeded noise, and 
    * - tt
      - 1
      - off
-     - 144.3
-     - -144.2
-     - 144.2
+     - 142.7
+     - -142.7
+     - 142.7
    * - tt
      - 1
      - on
@@ -29,9 +29,9 @@ The model holds no distortion term, so its spectrum shows the seeded noise, and 
    * - tt
      - 2
      - off
-     - 116.2
-     - -116.1
-     - 116.1
+     - 115.0
+     - -114.9
+     - 114.9
    * - tt
      - 2
      - on
@@ -41,9 +41,9 @@ The model holds no distortion term, so its spectrum shows the seeded noise, and 
    * - ss_cold
      - 1
      - off
-     - 110.3
-     - -110.2
-     - 110.2
+     - 109.7
+     - -109.6
+     - 109.6
    * - ss_cold
      - 1
      - on
@@ -53,9 +53,9 @@ The model holds no distortion term, so its spectrum shows the seeded noise, and 
    * - ss_cold
      - 2
      - off
+     - 110.5
+     - -110.4
      - 110.4
-     - -110.3
-     - 110.3
    * - ss_cold
      - 2
      - on
@@ -65,9 +65,9 @@ The model holds no distortion term, so its spectrum shows the seeded noise, and 
    * - ss_hot
      - 1
      - off
-     - 119.6
-     - -119.5
-     - 119.5
+     - 119.2
+     - -119.1
+     - 119.1
    * - ss_hot
      - 1
      - on
@@ -77,9 +77,9 @@ The model holds no distortion term, so its spectrum shows the seeded noise, and 
    * - ss_hot
      - 2
      - off
-     - 100.7
-     - -100.6
      - 100.6
+     - -100.5
+     - 100.5
    * - ss_hot
      - 2
      - on
@@ -89,9 +89,9 @@ The model holds no distortion term, so its spectrum shows the seeded noise, and 
    * - ff_hot
      - 1
      - off
-     - 140.7
-     - -140.7
-     - 140.7
+     - 141.0
+     - -140.9
+     - 140.9
    * - ff_hot
      - 1
      - on
@@ -101,9 +101,9 @@ The model holds no distortion term, so its spectrum shows the seeded noise, and 
    * - ff_hot
      - 2
      - off
-     - 113.8
-     - -113.7
-     - 113.7
+     - 114.3
+     - -114.2
+     - 114.2
    * - ff_hot
      - 2
      - on

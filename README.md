@@ -20,46 +20,48 @@ With C3 equal to C2 it is a delay of one period with gain C1/C2. The output move
 
 ## Results
 
-Every figure below comes from `make test` run by .ci/run in a fresh clone of commit 115fa15 (build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv of that run), typed out by scripts/results_table.py, except the three flow rows. The commits after it change the flow script, the flow bench's time-out, the documents and the table scripts, and leave every netlist as it was. Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The model rows come from the real-number model fitted at each corner, the logic rows from Icarus and the flow rows from the routed sequencer. In that run signoff/core.toml gave SIGNOFF PASS, and the rows of signoff/samplehold.toml were all met except the three flow rows, which gave no value because Yosys hung in the flow's synthesis (doc/design_notes.rst, "Synthesis hung in the flow bench"). The run was then stopped during its fault checks. With flow/run.sh as committed, `signoff sim signoff/samplehold.toml flow` in the same empty environment as .ci/run printed 0 violations, 9.2037 ns of setup slack and 0.2055 ns of hold slack in each of three runs, and those are the figures of the flow rows above. The CI run of 6c921b7, which holds the flow script as committed, gave the same figures for every row, the flow rows included, and met all 32 rows of signoff/samplehold.toml; its fault checks were still running when this table was written. The planted faults were last run whole in the CI run of 5198fa3, where all three of signoff/samplehold.toml were caught; they touch only sh_top and rtl/sh_seq.sv, which have not changed since. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three. doc/datasheet.md gives the same figures as minimum, typical and maximum.
+Every figure below comes from `make test` run by .ci/run in a fresh clone of commit 1f56170 (build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv of that run), typed out by scripts/results_table.py. In that run both configurations gave SIGNOFF PASS, with every row met and every planted fault caught. The commits after it change only the documents and the plots. Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only, with each group of parallel units merged into one instance; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The model rows come from the real-number model fitted at each corner, the logic rows from Icarus and the flow rows from the routed sequencer. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three. doc/datasheet.md gives the same figures as minimum, typical and maximum.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≤ 1.2 | mV | 0.2765 |  |  |  | func |
-| function | ≤ 1.2 | mV | 0.2765 | 0.2255 | 0.01778 | 0.05547 | func |
-| settling | ≤ 1.2 | mV | 0.2399 | 0.4932 | 0.6248 | 0.2342 | settle |
-| sfdr | ≥ 60 | dBc | 71.26 | 68.48 | 73.57 | 89.77 | sfdr |
-| sfdr_stretch | ≥ 66 (stretch) | dBc | 71.26 | 68.48 | 73.57 | 89.77 | sfdr |
+| function_tt | ≤ 1.2 | mV | 0.2782 |  |  |  | func |
+| function | ≤ 1.2 | mV | 0.2782 | 0.2248 | 0.01701 | 0.05529 | func |
+| settling | ≤ 1.2 | mV | 0.2394 | 0.4961 | 0.627 | 0.2343 | settle |
+| sfdr | ≥ 60 | dBc | 71.27 | 68.41 | 73.6 | 89.68 | sfdr |
+| sfdr_stretch | ≥ 66 (stretch) | dBc | 71.27 | 68.41 | 73.6 | 89.68 | sfdr |
 | gain_ratio | ≥ 1.99 and ≤ 2.01 |  | 2 to 2.001 (20 samples) |  |  |  | ratio |
-| offset | reported (stretch) | mV | σ 2.643 (20 samples) |  |  |  | ratio |
+| offset | reported (stretch) | mV | σ 2.688 (20 samples) |  |  |  | ratio |
 | wake_ready | ≤ 3 | us | 1.99 | 1.991 | 1.99 | 1.99 | wake |
-| wake_error | ≤ 1.2 | mV | 0.25 | 0.2204 | 0.0083 | 0.046 | wake |
-| pd_current | ≤ 1 | uA | 0.0172 | 0.01463 | 0.01487 | 0.05564 | pd |
+| wake_error | ≤ 1.2 | mV | 0.2374 | 0.2241 | 0.0153 | 0.0374 | wake |
+| pd_current | ≤ 1 | uA | 0.01964 | 0.01697 | 0.01691 | 0.05822 | pd |
 | active_current | ≤ 700 | uA | 422.3 |  |  |  | active |
 | noise | ≤ 250 | uVrms | 201.6 | 176.8 | 212.6 | 235.5 | noise |
 | noise_stretch | ≤ 180 (stretch) | uVrms | 201.6 | 176.8 | 212.6 | 235.5 | noise |
 | phase_margin | ≥ 60 | deg | 91.57 | 94.48 | 92.93 | 88.68 | stb |
 | cm_phase_margin | ≥ 45 | deg | 90.2 | 90.27 | 90.23 | 90.24 | stb |
 | startup | ≤ 10 | us | 2.506 | 2.506 | 3.506 | 4.005 | start |
-| model_agreement | ≤ 1.5 | mVrms | 0.2182 | 0.2518 | 0.0975 | 0.0759 | model |
+| model_agreement | ≤ 1.5 | mVrms | 0.2179 | 0.2527 | 0.0974 | 0.0754 | model |
 | model_pole | ≤ 0.005 |  | 1.46e-10 |  |  |  | modelpole |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | logic |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | logic |
-| flow_violations | ≤ 0 |  | 0 (see below) |  |  |  | flow |
-| flow_setup_slack | ≥ 0 | ns | 9.204 (see below) |  |  |  | flow |
-| flow_hold_slack | ≥ 0 | ns | 0.2055 (see below) |  |  |  | flow |
-| gain_range1 | ≥ 0.99 and ≤ 1.01 |  | 1.00003 | 0.999636 | 1.00001 | 1.00006 | func |
+| flow_violations | ≤ 0 |  | 0 |  |  |  | flow |
+| flow_setup_slack | ≥ 0 | ns | 9.204 |  |  |  | flow |
+| flow_hold_slack | ≥ 0 | ns | 0.2055 |  |  |  | flow |
+| gain_range1 | ≥ 0.99 and ≤ 1.01 |  | 1.00003 | 0.999635 | 1.00001 | 1.00006 | func |
 | gain_range2 | ≥ 1.98 and ≤ 2.02 |  | 2.00016 | 1.99916 | 1.99982 | 2.00002 | func |
-| settling_mismatch | ≤ 1.2 | mV |  |  | 0.01349 to 0.8938 (40 samples) |  | settle |
-| hold_window | ≥ 6 | ns | 9.104 | 12.26 | 12.65 | 7.489 | phases |
-| hold_start | ≤ 5 | ns | 3.908 | 4.701 | 4.547 | 3.716 | phases |
-| non_overlap | ≥ 2 | ns | 2.42 | 3 | 2.779 | 2.364 | phases |
-| non_overlap_fall | ≥ 2 | ns | 8.314 | 11.29 | 11.72 | 6.839 | phases |
+| gain_range2_tt | ≥ 1.98 and ≤ 2.02 |  | 2.00016 |  |  |  | func |
+| settling_mismatch | ≤ 1.2 | mV |  |  | 0.1947 to 0.8933 (20 samples) |  | settle |
+| hold_window | ≥ 6 | ns | 9.104 | 12.27 | 12.65 | 7.488 | phases |
+| hold_start | ≤ 5 | ns | 3.908 | 4.7 | 4.547 | 3.716 | phases |
+| non_overlap | ≥ 2 | ns | 2.42 | 3 | 2.779 | 2.365 | phases |
+| non_overlap_fall | ≥ 2 | ns | 8.314 | 11.3 | 11.72 | 6.838 | phases |
 | early_phase_lead | ≥ 1 | ns | 1.209 | 1.368 | 1.426 | 1.13 | phases |
 | ready_valid | ≤ 0 |  | 0 | 0 | 0 | 0 | start |
-| first_sample | ≤ 1.2 | mV | 0.8372 | 0.7848 | 0.0979 | 0.1982 | first |
+| first_sample | ≤ 1.2 | mV | 0.8195 | 0.7772 | 0.1001 | 0.2003 | first |
 | overrange_recovery | ≤ 2 |  | 1 | 1 | 1 | 1 | overrange |
-| memory_term | ≤ 0.001 |  | 4e-05 | 0.000147 | 3.9e-05 | 3.4e-05 | model |
-| core_settling | ≤ 1.2 | mV | 0.214 | 0.488 | 0.5926 | 0.285 | core_step |
+| memory_term | ≤ 0.001 |  | 4.1e-05 | 0.000149 | 3.9e-05 | 3.4e-05 | model |
+| memory_term_tt | ≤ 0.001 |  | 4.6e-05 |  |  |  | memory |
+| core_settling | ≤ 1.2 | mV | 0.2145 | 0.4881 | 0.5929 | 0.2858 | core_step |
 
 ## Use
 
@@ -68,9 +70,34 @@ Two commands serve most work. The first simulates the whole circuit at the typic
     make main
     make test
 
-The project needs ngspice, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Icarus Verilog, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. `make test` runs `signoff run` on both configurations: signoff/samplehold.toml holds every row of the specification on the whole circuit, and signoff/core.toml holds the drawn core to DRC in Magic and KLayout, LVS, extraction and a row of its own. The test command took 5181 s (86 minutes) on 8 cores in the CI run of 5198fa3, the last whole run, against the aim of about 30 minutes: 2838 s for the rows of signoff/samplehold.toml and 2226 s for its planted faults, of which the memory-term fault reruns the model bench at four corners. The extracted core makes every whole-circuit transient about three times longer than the schematic did, and the longest benches were only shortened by a larger time-step cap, which left their figures within 2 uV.
+The project needs ngspice, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Icarus Verilog, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. `make test` runs `signoff run` on both configurations: signoff/samplehold.toml holds every row of the specification on the whole circuit, and signoff/core.toml holds the drawn core to DRC in Magic and KLayout, LVS, extraction and a row of its own. The test command took 1547 s (26 minutes) on 8 cores in the CI run of 1f56170, against the aim of 30 minutes: 1347 s for the rows of signoff/samplehold.toml, 76 s for its planted faults, and the rest for the builds, pytest and signoff/core.toml. The table gives the minutes of each bench in that run, written by scripts/bench_times.py from the times of each run's files: for a deck, from the deck to its ngspice log, added up over the runs. The machine was fully loaded throughout, and the model bench runs its three decks side by side, so its minutes overstate its share of the cores. The transient decks set `.option klu`, which ran them about a fifth faster than ngspice's default solver, with every figure at the corners within 10 uV (one mismatch sample of the ratio bench moved more, see the design notes), and the noise, loop-gain and operating-point decks keep the default, since KLU breaks .noise. doc/design_notes.rst ("Sign-off run three times its aim" and "Sparse solver of the transients") tells how the time came down from 5770 s.
 
-`make layout` draws the core into build/layout/sh_core.gds from layout/sh_core.tcl, and `make layout-png` redraws doc/sh_core_layout.png from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst.
+| bench | runs | process minutes | longest run, minutes |
+|---|---|---|---|
+| model | 4 | 57.2 | 8.0 |
+| settle | 28 | 39.3 | 2.4 |
+| first | 8 | 20.5 | 3.1 |
+| ratio | 20 | 19.5 | 1.2 |
+| sfdr | 4 | 15.1 | 4.1 |
+| wake | 4 | 11.7 | 3.4 |
+| start | 4 | 11.6 | 3.4 |
+| overrange | 8 | 7.8 | 1.2 |
+| func | 4 | 6.3 | 1.7 |
+| phases | 4 | 2.9 | 0.8 |
+| pd | 4 | 2.9 | 0.9 |
+| fault range_phases_crossed | 3 | 2.5 | 1.3 |
+| fault sample_phases_swapped | 3 | 2.2 | 1.1 |
+| fault ready_one_period_early | 2 | 2.1 | 1.0 |
+| flow | 1 | 1.8 | 1.8 |
+| logic | 1 | 1.5 | 1.5 |
+| active | 1 | 1.1 | 1.1 |
+| memory | 1 | 1.0 | 1.0 |
+| stb | 8 | 0.5 | 0.1 |
+| noise | 4 | 0.2 | 0.1 |
+| modelpole | 1 | 0.1 | 0.1 |
+| total | 118 | 208.1 | |
+
+`make main` builds the routed sequencer, the layout and the merged extraction of the core where they are missing, so it runs in a fresh clone, and prints the func rows at tt. `make layout` draws the core into build/layout/sh_core.gds from layout/sh_core.tcl, `make extracted` writes its merged extraction (section "Layout of the core"), and `make layout-png` redraws doc/sh_core_layout.png from the layout. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst.
 
 Four further targets record design checks that no row of the specification covers: `make ron` (switch on-resistance at ss_cold), `make ota-op` (the OTA's operating point at each corner), `make offset` (the share of each matched group of the OTA in its offset, over 20 fixed-seed samples at tt) and `make bias-droop` (the held bias lines over 100 us of power-down at ff_hot). doc/design_review.rst holds their figures. These four simulate the schematic.
 
@@ -82,7 +109,7 @@ Four further targets record design checks that no row of the specification cover
 | sh_cmfb | circuits/sh_cmfb.spice | switched-capacitor common-mode feedback |
 | sh_bias | circuits/sh_bias.spice | mirrors from iref, replicas built from the OTA's own units and resistor segments, vcmx, hold caps and isolation for power-down, pok that waits for the held lines from above and from below |
 | sh_array | circuits/sh_array.spice | C1a, C1b, C2 and C3 of each side from 0.5 pF cap_mim_m3_1 units, lvt transmission gates, bottom-plate sampling, reset switches (typed out by scripts/gen_array.py) |
-| sh_core | circuits/sh_core.spice, layout/sh_core.tcl | sh_ota, sh_cmfb and sh_array as one drawn cell, which every bench simulates from its extraction |
+| sh_core | circuits/sh_core.spice, layout/sh_core.tcl | sh_ota, sh_cmfb and sh_array as one drawn cell, which every bench simulates from its extraction with parallel units merged |
 | sh_phases | circuits/sh_phases.spice | non-overlapping p1, p1e and p2 with complements and range-gated copies, the end of p1 and the start of p2 timed from the clock by poly RC delays (typed out by scripts/gen_phases.py) |
 | sh_seq | circuits/sh_seq.spice, rtl/sh_seq.sv, flow/ | wake-up sequencer in SystemVerilog, placed and routed in sky130_fd_sc_hd by the PDK's stock OpenROAD flow (flow/run.sh), and written as SPICE from the routed design by OpenROAD's write_cdl (flow/cdl.tcl) |
 | sh_top | circuits/sh_top.spice | the blocks connected, with estimated wire loads between sh_core and the blocks that are not drawn |
@@ -109,11 +136,11 @@ layout/sh_core.tcl draws the core with the PDK's device generators in Magic. The
 
 ![layout of sh_core](doc/sh_core_layout.png)
 
-The extracted netlist carries capacitance only. Common-centroid units make 345 transistor instances where the schematic has about 90, so a whole-circuit transient on the extracted core runs about three times longer than on the schematic.
+The extracted netlist carries capacitance only. Magic's extraction holds each drawn unit as its own device, 429 in all. `make extracted` writes it with `signoff extract` and merges each group of parallel devices of equal size into one kit instance with m=N mult=N (scripts/merge_parallel.py), which gives 122 instances and keeps the mismatch of each group, since the kit's models scale the mismatch draw with the square root of w l mult. The merged netlist, build/extracted/sh_core_merged.spice, is what every bench simulates, and signoff matches it against the schematic before each run. It is a build product and is never committed.
 
 ## Model and logic
 
-model/sh_model.sv is a real-number model of the stage in SystemVerilog. It takes each held sample from the stage equation with the gain, offset and memory term of each range, tracks the input through a first-order network up to the sampling instant, settles in the hold phase by slew and then one pole, clips at the output swing and carries part of an overdrive into the next sample, raises pok a wake time after the bias returns, and adds seeded input-referred noise that can be switched off. The bench `model` simulates the whole circuit at each corner on a fit record (benches/model_fit.sp) and on the 64-point record of the sfdr bench, fits the model's parameters (meas/modelfit.py), runs the model in Icarus with tb/model_tb.sv around rtl/sh_seq.sv, and prints the rms difference of the held samples with the parameters as figures. `modelpole` runs the model alone with C3/C2 of 0.5, 0.75 and 1.25.
+model/sh_model.sv is a real-number model of the stage in SystemVerilog. It takes each held sample from the stage equation with the gain, offset and memory term of each range, tracks the input through a first-order network up to the sampling instant, settles in the hold phase by slew and then one pole, clips at the output swing and carries part of an overdrive into the next sample, raises pok a wake time after the bias returns, and adds seeded input-referred noise that can be switched off. The bench `model` simulates the whole circuit at each corner on a fit record (benches/model_fit.sp) and on the 64-point record of the sfdr bench, fits the model's parameters (meas/modelfit.py), runs the model in Icarus with tb/model_tb.sv around rtl/sh_seq.sv, and prints the rms difference of the held samples with the parameters as figures. It runs the fit record, the noise deck and the 64-point record as three ngspice processes at once. The bench `memory` fits the gain, memory term and offset of each range on a short record of level steps (benches/memory_fit.sp, 9.6 us), which is the record that the planted fault on the memory term is aimed at. `modelpole` runs the model alone with C3/C2 of 0.5, 0.75 and 1.25.
 
 tb/seq_tb.sv is the sequencer's self-checking testbench around the model and tb/seq_reset_tb.sv its reset test, both run in Icarus by the bench `logic`. The bench `flow` routes the sequencer through the stock flow and reads its violations and worst slacks at the slow and fast corners with a 5% derate.
 

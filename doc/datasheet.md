@@ -8,7 +8,7 @@ The stage is non-resetting. Each held sample follows
 
 with C2 and C3 of 2 pF each and C1 of 2 pF in range 1 and 4 pF in range 2, so the output moves from the old sample straight to the new one. With C3 equal to C2 the stage is a delay of one period with a gain of C1/C2.
 
-Every figure below comes from the run named in the section "Source of the figures", unless another run is named beside it. Figures marked "extracted core" come from whole-circuit transients in which the OTA, its common-mode feedback and the capacitor array are simulated from the extraction of their layout (capacitance only), with the bias, phase generator and sequencer as schematics with estimated wire loads. Figures marked "model" come from the real-number model fitted at the same corner.
+Every figure below comes from the run named in the section "Source of the figures", unless another run is named beside it. Figures marked "extracted core" come from whole-circuit transients in which the OTA, its common-mode feedback and the capacitor array are simulated from the extraction of their layout (capacitance only, each group of parallel units merged into one instance), with the bias, phase generator and sequencer as schematics with estimated wire loads. Figures marked "model" come from the real-number model fitted at the same corner.
 
 ## Block diagram
 
@@ -97,44 +97,46 @@ Minimum, typical (tt) and maximum over the four corners, and over both ranges an
 
 | row | limit | min | typ (tt) | max | unit | source | bench |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≤ 1.2 | 0.27653 | 0.27653 | 0.27653 | mV | extracted core in the whole circuit | func |
-| function | ≤ 1.2 | 0.017776 | 0.27653 | 0.27653 | mV | extracted core in the whole circuit | func |
-| settling | ≤ 1.2 | 0.11423 | 0.19444 to 0.2399 | 0.62476 | mV | extracted core in the whole circuit | settle |
-| sfdr | ≥ 60 | 68.484 | 71.258 | 89.77 | dBc | extracted core in the whole circuit | sfdr |
-| sfdr_stretch | ≥ 66 (stretch) | 68.484 | 71.258 | 89.77 | dBc | extracted core in the whole circuit | sfdr |
-| gain_ratio | ≥ 1.99 and ≤ 2.01 | 2.0004 | 2.0004 to 2.001 | 2.001 |  | extracted core in the whole circuit, 20 fixed-seed mismatch samples | ratio |
-| offset | reported (stretch) | 2.6425 | 2.6425 | 2.6425 | mV | extracted core in the whole circuit, 20 fixed-seed mismatch samples | ratio |
+| function_tt | ≤ 1.2 | 0.27825 | 0.27825 | 0.27825 | mV | extracted core in the whole circuit | func |
+| function | ≤ 1.2 | 0.017014 | 0.27825 | 0.27825 | mV | extracted core in the whole circuit | func |
+| settling | ≤ 1.2 | 0.11392 | 0.19477 to 0.2394 | 0.62703 | mV | extracted core in the whole circuit | settle |
+| sfdr | ≥ 60 | 68.408 | 71.274 | 89.681 | dBc | extracted core in the whole circuit | sfdr |
+| sfdr_stretch | ≥ 66 (stretch) | 68.408 | 71.274 | 89.681 | dBc | extracted core in the whole circuit | sfdr |
+| gain_ratio | ≥ 1.99 and ≤ 2.01 | 1.9995 | 1.9995 to 2.0008 | 2.0008 |  | extracted core in the whole circuit, 20 fixed-seed mismatch samples | ratio |
+| offset | reported (stretch) | 2.6875 | 2.6875 | 2.6875 | mV | extracted core in the whole circuit, 20 fixed-seed mismatch samples | ratio |
 | wake_ready | ≤ 3 | 1.9901 | 1.9902 | 1.9906 | us | extracted core in the whole circuit | wake |
-| wake_error | ≤ 1.2 | 0.0083 | 0.25 | 0.25 | mV | extracted core in the whole circuit | wake |
-| pd_current | ≤ 1 | 0.014627 | 0.017204 | 0.055637 | uA | extracted core in the whole circuit | pd |
+| wake_error | ≤ 1.2 | 0.0153 | 0.2374 | 0.2374 | mV | extracted core in the whole circuit | wake |
+| pd_current | ≤ 1 | 0.016913 | 0.019643 | 0.058223 | uA | extracted core in the whole circuit | pd |
 | active_current | ≤ 700 | 422.32 | 422.32 | 422.32 | uA | extracted core in the whole circuit | active |
 | noise | ≤ 250 | 176.78 | 201.62 | 235.45 | uVrms | extracted core, .noise estimate | noise |
 | noise_stretch | ≤ 180 (stretch) | 176.78 | 201.62 | 235.45 | uVrms | extracted core, .noise estimate | noise |
-| phase_margin | ≥ 60 | 88.679 | 91.573 to 91.573 | 95.501 | deg | extracted core, loops opened | stb |
-| cm_phase_margin | ≥ 45 | 90.198 | 90.198 to 90.267 | 90.431 | deg | extracted core, loops opened | stb |
+| phase_margin | ≥ 60 | 88.679 | 91.568 to 91.572 | 95.501 | deg | extracted core, loops opened | stb |
+| cm_phase_margin | ≥ 45 | 90.198 | 90.198 to 90.27 | 90.431 | deg | extracted core, loops opened | stb |
 | startup | ≤ 10 | 2.5055 | 2.5055 | 4.0055 | us | extracted core in the whole circuit | start |
-| model_agreement | ≤ 1.5 | 0.0759 | 0.2182 | 0.2518 | mVrms | model fitted to the extracted core | model |
+| model_agreement | ≤ 1.5 | 0.0754 | 0.2179 | 0.2527 | mVrms | model fitted to the extracted core | model |
 | model_pole | ≤ 0.005 | 1.46e-10 | 1.46e-10 | 1.46e-10 |  | model | modelpole |
 | logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL and model | logic |
 | logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL and model | logic |
-| flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed sequencer (signoff sim) | flow |
-| flow_setup_slack | ≥ 0 | 9.2037 | 9.2037 | 9.2037 | ns | routed sequencer, slow and fast corners (signoff sim) | flow |
-| flow_hold_slack | ≥ 0 | 0.2055 | 0.2055 | 0.2055 | ns | routed sequencer, slow and fast corners (signoff sim) | flow |
+| flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed sequencer | flow |
+| flow_setup_slack | ≥ 0 | 9.2037 | 9.2037 | 9.2037 | ns | routed sequencer | flow |
+| flow_hold_slack | ≥ 0 | 0.2055 | 0.2055 | 0.2055 | ns | routed sequencer | flow |
 | gain_range1 | ≥ 0.99 and ≤ 1.01 | 0.99964 | 1 | 1.0001 |  | extracted core in the whole circuit | func |
 | gain_range2 | ≥ 1.98 and ≤ 2.02 | 1.9992 | 2.0002 | 2.0002 |  | extracted core in the whole circuit | func |
-| settling_mismatch | ≤ 1.2 | 0.013487 |  | 0.89377 | mV | extracted core in the whole circuit, 20 fixed-seed mismatch samples | settle |
-| hold_window | ≥ 6 | 7.489 | 9.104 | 12.647 | ns | phase generator loaded by the extracted core | phases |
-| hold_start | ≤ 5 | 3.7159 | 3.9075 | 4.7007 | ns | phase generator loaded by the extracted core | phases |
-| non_overlap | ≥ 2 | 2.3643 | 2.4195 | 2.9999 | ns | phase generator loaded by the extracted core | phases |
-| non_overlap_fall | ≥ 2 | 6.839 | 8.314 | 11.723 | ns | phase generator loaded by the extracted core | phases |
-| early_phase_lead | ≥ 1 | 1.1304 | 1.2089 | 1.4256 | ns | phase generator loaded by the extracted core | phases |
+| gain_range2_tt | ≥ 1.98 and ≤ 2.02 | 2.0002 | 2.0002 | 2.0002 |  | extracted core in the whole circuit | func |
+| settling_mismatch | ≤ 1.2 | 0.19467 |  | 0.89326 | mV | extracted core in the whole circuit, 20 fixed-seed mismatch samples | settle |
+| hold_window | ≥ 6 | 7.488 | 9.104 | 12.647 | ns | phase generator loaded by the extracted core | phases |
+| hold_start | ≤ 5 | 3.7162 | 3.9077 | 4.7003 | ns | phase generator loaded by the extracted core | phases |
+| non_overlap | ≥ 2 | 2.3646 | 2.4197 | 2.9998 | ns | phase generator loaded by the extracted core | phases |
+| non_overlap_fall | ≥ 2 | 6.838 | 8.314 | 11.723 | ns | phase generator loaded by the extracted core | phases |
+| early_phase_lead | ≥ 1 | 1.1304 | 1.2089 | 1.4261 | ns | phase generator loaded by the extracted core | phases |
 | ready_valid | ≤ 0 | 0 | 0 | 0 |  | extracted core in the whole circuit | start |
-| first_sample | ≤ 1.2 | 0.092 | 0.6816 to 0.8372 | 0.8372 | mV | extracted core in the whole circuit | first |
+| first_sample | ≤ 1.2 | 0.096 | 0.677 to 0.8195 | 0.8195 | mV | extracted core in the whole circuit | first |
 | overrange_recovery | ≤ 2 | 1 | 1 to 1 | 1 |  | extracted core in the whole circuit | overrange |
-| memory_term | ≤ 0.001 | 3.4e-05 | 4e-05 | 0.000147 |  | model fitted to the extracted core | model |
-| core_settling | ≤ 1.2 | 0.21404 | 0.21404 | 0.59263 | mV | extracted core alone | core_step |
+| memory_term | ≤ 0.001 | 3.4e-05 | 4.1e-05 | 0.000149 |  | model fitted to the extracted core | model |
+| memory_term_tt | ≤ 0.001 | 4.6e-05 | 4.6e-05 | 4.6e-05 |  | extracted core in the whole circuit | memory |
+| core_settling | ≤ 1.2 | 0.21449 | 0.21449 | 0.59285 | mV | extracted core alone | core_step |
 
-Offset is reported untrimmed, with a standard deviation of 2.64 mV over 20 fixed-seed mismatch samples at tt (ratio). ngspice draws each device's mismatch in netlist order, so a change anywhere in the netlist changes the draws. The same 20 seeds gave 2.13 mV with the earlier synthesised sequencer (CI run of be12da6) and 2.77 mV with a routed one that held three delay cells (CI run of 5198fa3). The OTA alone, with its bias from ideal sources, gives 1.05 mV input-referred over 20 samples (`make offset`, recorded in doc/design_notes.rst). The capacitor matching in these samples follows the kit's combined MIM model, which draws 0.47% over the square root of the area in um2 for each cap_mim_m3_1 instance, so a 2 pF capacitor has a sigma of about 0.015%. The kit's older per-device model gives 2.8%, six times more, under which C3/C2 would leave about 1.5 mV of a full step in the next sample at one sigma.
+Offset is reported untrimmed, with a standard deviation of 2.69 mV over 20 fixed-seed mismatch samples at tt (ratio). ngspice draws each device's mismatch in netlist order, so a change anywhere in the netlist changes the draws. The same 20 seeds gave 2.72 mV with the default sparse solver in place of KLU (CI run of 1677362), 2.64 mV with every parallel unit of the core and of sh_bias as its own instance (CI run of 115fa15), 2.13 mV with the earlier synthesised sequencer (CI run of be12da6) and 2.77 mV with a routed one that held three delay cells (CI run of 5198fa3). The OTA alone, with its bias from ideal sources, gives 1.05 mV input-referred over 20 samples (`make offset`, recorded in doc/design_notes.rst). The capacitor matching in these samples follows the kit's combined MIM model, which draws 0.47% over the square root of the area in um2 for each cap_mim_m3_1 instance, so a 2 pF capacitor has a sigma of about 0.015%. The kit's older per-device model gives 2.8%, six times more, under which C3/C2 would leave about 1.5 mV of a full step in the next sample at one sigma.
 
 Noise is an estimate from .noise of the frozen hold-phase and sample-phase networks plus the kT/C of each sampling phase, since ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
@@ -150,23 +152,23 @@ model/sh_model.sv computes each held sample from the stage equation with the gai
 |---|---|---|---|---|---|
 | gain, range 1 |  | 1.00014 | 0.99980 | 1.00002 | 1.00011 |
 | gain, range 2 |  | 2.00008 | 1.99937 | 1.99985 | 1.99988 |
-| output offset, range 1 | mV | 0.046 | 0.070 | 0.038 | 0.010 |
-| output offset, range 2 | mV | -0.068 | -0.044 | -0.056 | -0.102 |
-| memory term, range 1 |  | -1.78e-05 | 7.74e-05 | -1.89e-08 | 1.61e-05 |
-| memory term, range 2 |  | -3.98e-05 | 1.47e-04 | 3.89e-05 | -3.42e-05 |
+| output offset, range 1 | mV | 0.046 | 0.070 | 0.039 | 0.010 |
+| output offset, range 2 | mV | -0.068 | -0.045 | -0.056 | -0.102 |
+| memory term, range 1 |  | -1.79e-05 | 7.92e-05 | 1.84e-07 | 1.60e-05 |
+| memory term, range 2 |  | -4.05e-05 | 1.49e-04 | 3.85e-05 | -3.45e-05 |
 | rising clk to the sampling instant (p1e falls) | ns | 0.28 | 0.33 | 0.34 | 0.22 |
 | input tracking time constant, range 1 | ns | 3.51 | 4.06 | 4.14 | 3.13 |
 | input tracking time constant, range 2 | ns | 6.16 | 6.93 | 7.04 | 5.56 |
 | rising clk to the start of p2 | ns | 3.92 | 4.72 | 4.56 | 3.72 |
 | falling clk to the start of p1 | ns | 9.11 | 12.26 | 12.65 | 7.49 |
-| differential slew rate | V/us | 23.4 | 21.2 | 20.1 | 23.1 |
-| hold-phase time constant, range 1 | ns | 14.8 | 20.4 | 18.0 | 15.2 |
-| hold-phase time constant, range 2 | ns | 19.7 | 20.4 | 22.9 | 20.2 |
+| differential slew rate | V/us | 22.2 | 21.7 | 20.1 | 23.4 |
+| hold-phase time constant, range 1 | ns | 14.8 | 20.8 | 18.1 | 15.2 |
+| hold-phase time constant, range 2 | ns | 19.7 | 20.6 | 23.0 | 20.2 |
 | differential output swing | V | 1.176 | 1.184 | 1.146 | 1.151 |
 | share of an overdrive in the next sample |  | 0.299 | 0.291 | 0.289 | 0.312 |
-| en to pok, cold enable | ns | 1259 | 1126 | 1620 | 1557 |
+| en to pok, cold enable | ns | 1259 | 1126 | 1621 | 1557 |
 | input-referred noise (noise bench estimate) | uVrms | 201.6 | 176.8 | 212.6 | 235.5 |
-| model against transistors, 64-point record | mVrms | 0.218 | 0.252 | 0.098 | 0.076 |
+| model against transistors, 64-point record | mVrms | 0.218 | 0.253 | 0.097 | 0.075 |
 | samples to recover from 1.5 times full scale |  | 1 | 1 | 1 | 1 |
 
 The wake time is that of a cold enable, from en to pok. Over the held samples of the 64-point record the model agrees with the transistors within 0.26 mV rms (model_agreement). Run alone with C3/C2 of 0.5, 0.75 and 1.25, the pole of its step response matches 1 - C3/C2 within 1.5e-10 (model_pole). Long records on the model are in doc/model_records.rst.
@@ -201,4 +203,4 @@ The core is one common-centroid cell drawn by layout/sh_core.tcl with the kit's 
 
 ## Source of the figures
 
-Every figure in this datasheet, unless another run is named beside it, comes from `make test` run by .ci/run in a fresh clone of commit 115fa15, from build/signoff/samplehold and build/signoff/core of that run. The commits after it change the flow script, the flow bench's time-out and the documents, and leave every netlist as it was. In that run the flow bench gave no figure, because Yosys hung in the flow's synthesis (doc/design_notes.rst), and the flow figures come from `signoff sim signoff/samplehold.toml flow` with flow/run.sh as committed, run three times in the same empty environment as .ci/run with the same result each time. The CI run of 6c921b7, with that script, gave the same figures for every row, the flow rows included. The electrical characteristics and the model's parameters were typed out by scripts/results_table.py from the run's values.csv and the model bench's printed figures, the plots were drawn by scripts/plots.py (`make plots`) from its run folders, and doc/model_records.rst was written by `make model-records` from its fitted parameters. The layout plot was drawn by `make layout-png` from the layout that the same commit builds.
+Every figure in this datasheet, unless another run is named beside it, comes from `make test` run by .ci/run in a fresh clone of commit 1f56170, from build/signoff/samplehold and build/signoff/core of that run. In that run both configurations gave SIGNOFF PASS. The commits after it change only the documents and the plots. The electrical characteristics and the model's parameters were typed out by scripts/results_table.py from the run's values.csv and the model bench's printed figures, the plots were drawn by scripts/plots.py (`make plots`) from its run folders, and doc/model_records.rst was written by `make model-records` from its fitted parameters. The layout plot was drawn by `make layout-png` from the layout that the same commit builds.
