@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Gain, memory term and offset of each range, fitted to the whole circuit on a short record of level steps."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -38,10 +37,7 @@ def measure(path):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = model.signoff_corner()
     except KeyError as error:
         print(f"memory.py: {error.args[0]} is not set", file=sys.stderr)
         return 1

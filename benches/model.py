@@ -323,12 +323,15 @@ def sfdr_input(path):
     return float(match.group(1)), float(frequency.group(1)) * scale[frequency.group(2)]
 
 
+def signoff_corner():
+    """Run folder, header, netlist and supply that signoff sets for one corner; a KeyError names a missing one."""
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]))
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = signoff_corner()
     except KeyError as error:
         print(f"model.py: {error.args[0]} is not set", file=sys.stderr)
         return 1
