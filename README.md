@@ -20,7 +20,7 @@ With C3 equal to C2 it is a delay of one period with gain C1/C2. The output move
 
 ## Results
 
-Every figure below comes from `make test` run by .ci/run in a fresh clone of commit 1f56170 (build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv of that run), typed out by scripts/results_table.py. In that run both configurations gave SIGNOFF PASS, with every row met and every planted fault caught. The commits after it change only the documents and the plots. Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only, with each group of parallel units merged into one instance; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The model rows come from the real-number model fitted at each corner, the logic rows from Icarus and the flow rows from the routed sequencer. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three. doc/datasheet.md gives the same figures as minimum, typical and maximum.
+Every figure below comes from `make test` run by .ci/run in a fresh clone of commit 1f56170 (build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv of that run), typed out by scripts/results_table.py. In that run both configurations gave SIGNOFF PASS, with every row met and every planted fault caught. The commits after it change the documents and the plots, and read signoff's corner variables in one function shared by the model and memory benches; the CI run of 50d4e44 gave the same figures for every row, SIGNOFF PASS on both configurations, in 1445 s. Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only, with each group of parallel units merged into one instance; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The model rows come from the real-number model fitted at each corner, the logic rows from Icarus and the flow rows from the routed sequencer. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three. doc/datasheet.md gives the same figures as minimum, typical and maximum.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|---|

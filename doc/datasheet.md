@@ -203,4 +203,4 @@ The core is one common-centroid cell drawn by layout/sh_core.tcl with the kit's 
 
 ## Source of the figures
 
-Every figure in this datasheet, unless another run is named beside it, comes from `make test` run by .ci/run in a fresh clone of commit 1f56170, from build/signoff/samplehold and build/signoff/core of that run. In that run both configurations gave SIGNOFF PASS. The commits after it change only the documents and the plots. The electrical characteristics and the model's parameters were typed out by scripts/results_table.py from the run's values.csv and the model bench's printed figures, the plots were drawn by scripts/plots.py (`make plots`) from its run folders, and doc/model_records.rst was written by `make model-records` from its fitted parameters. The layout plot was drawn by `make layout-png` from the layout that the same commit builds.
+Every figure in this datasheet, unless another run is named beside it, comes from `make test` run by .ci/run in a fresh clone of commit 1f56170, from build/signoff/samplehold and build/signoff/core of that run. In that run both configurations gave SIGNOFF PASS. The commits after it change the documents and the plots, and read signoff's corner variables in one function shared by the model and memory benches; the CI run of 50d4e44 gave the same figures for every row, SIGNOFF PASS on both configurations, in 1445 s. The electrical characteristics and the model's parameters were typed out by scripts/results_table.py from the run's values.csv and the model bench's printed figures, the plots were drawn by scripts/plots.py (`make plots`) from its run folders, and doc/model_records.rst was written by `make model-records` from its fitted parameters. The layout plot was drawn by `make layout-png` from the layout that the same commit builds.
