@@ -27,11 +27,34 @@ rinn sign inn 1k
 .option klu
 
 .control
-save i(vdd)
+save i(vdd) v(vdd) v(ready) v(outp) v(outn)
 tran 1n 7.1u 0 2n
+let vout = v(outp) - v(outn)
+
 * eight whole clock periods once ready
-meas tran iavg avg i(vdd) from=3.0005u to=7.0005u
+meas tran iavg avg i(vdd) from=3.0055u to=7.0055u
 let idd_ua = -iavg*1e6
-echo "idd_ua = $&idd_ua"
+
+* a stage whose bias never starts draws less, so the current counts only with ready
+* high and the held output following the 1.1 V peak-to-peak tone through the window
+meas tran vsupply find v(vdd) at=1u
+meas tran ready_min min v(ready) from=3.0055u to=7.0055u
+meas tran vout_pp pp vout from=3.0055u to=7.0055u
+let ready_low = ready_min lt 0.9*vsupply
+let output_still = vout_pp lt 0.55
+if ready_low
+  echo "active: ready fell or never rose in the averaging window"
+else
+  if output_still
+    echo "active: output moved $&vout_pp V peak to peak in the averaging window, not a running stage"
+  else
+    echo "idd_ua = $&idd_ua"
+  end
+end
+meas tran ready_at when v(ready)=0.9 rise=1
+let ready_us = ready_at*1e6
+echo "ready_us = $&ready_us"
+echo "ready_min_v = $&ready_min"
+echo "vout_pp_v = $&vout_pp"
 .endc
 .end

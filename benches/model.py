@@ -184,7 +184,7 @@ def fit_linear(sequence, outputs, pin):
                            [sequence[k][2] for k in linear])
 
 
-def fit(folder, vdd):
+def fit(folder, vdd, sequence=FIT_SEQUENCE):
     wave, extra = load_columns(folder / "wave.dat", ["ven", "vpok", "vp1e", "vp1", "vp2"])
     outputs, samples = held_by_index(wave)
     level = vdd / 2
@@ -206,22 +206,22 @@ def fit(folder, vdd):
     def output(k):
         return held_output(outputs, k)
 
-    points, _, tones = stimulus(FIT_SEQUENCE)
+    points, _, tones = stimulus(sequence)
     events, next_errors, clipped = [], [], []
     for pin in (0, 1):
-        indices = [k for k, (p, kind, _) in enumerate(FIT_SEQUENCE) if p == pin]
-        linear = linear_samples(FIT_SEQUENCE, pin)
-        gain, memory, offset = fit_linear(FIT_SEQUENCE, outputs, pin)
+        indices = [k for k, (p, kind, _) in enumerate(sequence) if p == pin]
+        linear = linear_samples(sequence, pin)
+        gain, memory, offset = fit_linear(sequence, outputs, pin)
         suffix = str(pin + 1)
         parameters["GAIN" + suffix] = gain
         parameters["MEMORY" + suffix] = memory
         parameters["OFFSET" + suffix + "_MV"] = offset * 1e3
 
         for k in indices:
-            if FIT_SEQUENCE[k][1] == "over":
-                ideal = memory * output(k - 1) + gain * FIT_SEQUENCE[k][2] + offset
+            if sequence[k][1] == "over":
+                ideal = memory * output(k - 1) + gain * sequence[k][2] + offset
                 overdrive = ideal - output(k)
-                expected = memory * output(k) + gain * FIT_SEQUENCE[k + 1][2] + offset
+                expected = memory * output(k) + gain * sequence[k + 1][2] + offset
                 events.append(overdrive)
                 next_errors.append(output(k + 1) - expected)
                 clipped.append(abs(output(k)))
@@ -234,7 +234,7 @@ def fit(folder, vdd):
 
         # settling of the full-scale steps of this range
         rates, taus = [], []
-        steps = [k for k in linear if abs(FIT_SEQUENCE[k][2] - FIT_SEQUENCE[k - 1][2]) >= (1.2 if pin == 0 else 0.6) - 1e-9]
+        steps = [k for k in linear if abs(sequence[k][2] - sequence[k - 1][2]) >= (1.2 if pin == 0 else 0.6) - 1e-9]
         if not steps:
             raise FitError(f"no full-scale step in range {pin + 1}")
         for k in steps:

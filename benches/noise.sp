@@ -44,6 +44,10 @@ lcmdc cmdc cmnet 10g
 
 btemp tempk 0 v=temper+273.15
 
+* one capacitor unit of the array alone, read by an ac point for the corner's capacitance
+vcap cunit 0 dc 0 ac 1
+xcunit cunit 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
 .control
 * a failed solve must leave no figure
 let kelvin = 0
@@ -75,15 +79,25 @@ if vn_sample <= 0
   quit 1
 end
 
-* kT/C of C1 and C3 on both sides at their nominal 2 pF; gain 1 in range 1
-let ktc = 2*1.380649e-23*$kelvin/2e-12
+set vn_sample = "$&vn_sample"
+
+* kT/C of C1 and C3 on both sides, four units each at the corner's capacitance; gain 1 in range 1
+ac lin 1 1meg 1meg
+let csample = 4*mag(vcap#branch)/(2*pi*1e6)
+if csample < 1e-12
+  echo "noise: no capacitance read from the unit"
+  quit 1
+end
+let ktc = 2*1.380649e-23*$kelvin/csample
 let vn_hold = $vn_hold
+let vn_sample = $vn_sample
 let vn = sqrt(vn_hold^2 + vn_sample^2 + 2*ktc)
 let vn_uv = vn*1e6
 let hold_uv = vn_hold*1e6
 let sample_uv = vn_sample*1e6
 let ktc_uv = sqrt(2*ktc)*1e6
-echo "hold-phase network $&hold_uv uV, sample-phase network $&sample_uv uV, kT/C $&ktc_uv uV"
+let csample_pf = csample*1e12
+echo "hold-phase network $&hold_uv uV, sample-phase network $&sample_uv uV, kT/C $&ktc_uv uV at $&csample_pf pF"
 echo "vn_uv = $&vn_uv"
 .endc
 .end

@@ -11,12 +11,26 @@ from pathlib import Path
 OPENED = {"xp": "xp_gate", "xn": "xn_gate", "vcmfb": "vcmfb_gate"}
 FIGURES = ("pm_deg", "pm_cm_deg", "dc_gain_db")
 
+# phase of each loop at 10 kHz, the sweep's first point, above the dominant pole near 1 kHz:
+# a loop of the right sign reads about -85 degrees there, one of the wrong sign 180 degrees away,
+# and its pm of 180 + phase would pass at about 270 degrees
+LOW_FREQUENCY = ("lf_phase_sample_deg", "lf_phase_hold_deg", "lf_phase_cm_sample_deg", "lf_phase_cm_hold_deg")
+LOW_FREQUENCY_WINDOW = (-135.0, 45.0)
+
 # ngspice reads .spiceinit from its working folder: one thread, as for the decks
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 class BenchError(Exception):
     pass
+
+
+def check_loop_sign(values):
+    low, high = LOW_FREQUENCY_WINDOW
+    for name in LOW_FREQUENCY:
+        phase = float(values[name])
+        if not low < phase < high:
+            raise BenchError(f"{name} is {phase:.4g} deg, outside {low:g} to {high:g}: a loop of the wrong sign")
 
 
 def statements(text):
@@ -145,11 +159,16 @@ def main():
     values = {}
     for line in result.stdout.splitlines():
         match = re.match(r"^\s*(\w+) = (\S+)\s*$", line)
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) in FIGURES + LOW_FREQUENCY:
             values[match.group(1)] = match.group(2)
-    missing = [name for name in FIGURES if name not in values]
+    missing = [name for name in FIGURES + LOW_FREQUENCY if name not in values]
     if missing:
         print(f"stb.py: no figure for {', '.join(missing)}, see {folder / 'run.log'}", file=sys.stderr)
+        return 1
+    try:
+        check_loop_sign(values)
+    except (BenchError, ValueError) as error:
+        print(f"stb.py: {error}, see {folder / 'run.log'}", file=sys.stderr)
         return 1
     for name in FIGURES:
         print(f"{name} = {values[name]}")

@@ -75,9 +75,13 @@ let tcmph = 180/pi*cph(tcm)
 meas ac fucm when tcmdb=0 fall=1
 meas ac phucm find tcmph at=fucm
 let pmcm = 180 + phucm
-echo "p1 network: pm $&pm deg at $&fu Hz, cm pm $&pmcm deg at $&fucm Hz"
+let lf = tph[0]
+let lfcm = tcmph[0]
+echo "p1 network: pm $&pm deg at $&fu Hz, cm pm $&pmcm deg at $&fucm Hz, phase at 10 kHz $&lf and $&lfcm deg"
 set pm_sample = "$&pm"
 set pmcm_sample = "$&pmcm"
+set lf_sample = "$&lf"
+set lfcm_sample = "$&lfcm"
 
 alterparam network = 2
 reset
@@ -94,9 +98,13 @@ let tcmph = 180/pi*cph(tcm)
 meas ac fucm when tcmdb=0 fall=1
 meas ac phucm find tcmph at=fucm
 let pmcm = 180 + phucm
-echo "p2 network: pm $&pm deg at $&fu Hz, cm pm $&pmcm deg at $&fucm Hz"
+let lf = tph[0]
+let lfcm = tcmph[0]
+echo "p2 network: pm $&pm deg at $&fu Hz, cm pm $&pmcm deg at $&fucm Hz, phase at 10 kHz $&lf and $&lfcm deg"
 set pm_hold = "$&pm"
 set pmcm_hold = "$&pmcm"
+set lf_hold = "$&lf"
+set lfcm_hold = "$&lfcm"
 
 * open-loop gain of the ota at 0.1 Hz, where the load capacitance no longer matters
 ac lin 1 0.1 0.1
@@ -116,5 +124,11 @@ end
 echo "pm_deg = $&pm_deg"
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "dc_gain_db = $&dc_gain_db"
+
+* pm = 180 + phase holds only for a loop whose phase starts near 0 degrees
+echo "lf_phase_sample_deg = $lf_sample"
+echo "lf_phase_hold_deg = $lf_hold"
+echo "lf_phase_cm_sample_deg = $lfcm_sample"
+echo "lf_phase_cm_hold_deg = $lfcm_hold"
 .endc
 .end

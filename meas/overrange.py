@@ -47,10 +47,14 @@ def measure(samples, first=0):
             raise held.WaveError(f"{end - mark - 1} mid-scale samples after over-range sample {first + mark}, "
                                  f"at least {MIN_AFTER} needed")
 
-    # the end of the record is the settled mid-scale output for both signs
-    reference = samples.vout[-1]
-    if abs(reference - samples.vout[-2]) > STILL:
+    # the mid-scale output before the first over-range sample is the reference for both signs,
+    # and the end of the record must have come back to it
+    reference = samples.vout[marks[0] - 1]
+    if abs(samples.vout[-1] - samples.vout[-2]) > STILL:
         raise held.WaveError("mid-scale output still moving at the end of the record")
+    if abs(samples.vout[-1] - reference) > TOLERANCE:
+        raise held.WaveError(f"end of the record {(samples.vout[-1] - reference) * 1e3:.4g} mV off the mid-scale "
+                             "output before the over-range samples")
 
     figures = {}
     for mark, end, sign in zip(marks, ends, signs):
@@ -60,7 +64,7 @@ def measure(samples, first=0):
         figures[f"first_error_{name}_mv"] = (after[0] - reference) * 1e3
         figures[f"overrange_{name}_mv"] = (samples.vout[mark] - reference) * 1e3
     figures["midscale_mv"] = reference * 1e3
-    figures["drift_mv"] = (samples.vout[marks[0] - 1] - reference) * 1e3
+    figures["drift_mv"] = (reference - samples.vout[-1]) * 1e3
     return figures
 
 

@@ -7,6 +7,7 @@ import held
 
 STEP = 10e-3
 MIN_STRETCH = 3
+GAIN_TOLERANCE = 0.05
 
 
 def main():
@@ -27,6 +28,14 @@ def main():
                                      f"at least {MIN_STRETCH} needed")
             final = samples.vout[end - 1]
             early = held.settled_vout(wave, samples.rise[first])
+
+            # a stage that does not follow its input would settle trivially
+            gain = 1 + samples.range[first]
+            expected = gain * (samples.vin[first] - samples.vin[first - 1])
+            moved = final - samples.vout[first - 1]
+            if abs(moved - expected) > GAIN_TOLERANCE * abs(expected):
+                raise held.WaveError(f"held sample {args.skip + first}: output step {moved * 1e3:.4g} mV "
+                                     f"against {expected * 1e3:.4g} mV for gain {gain}")
             sign = 1 if final > samples.vout[first - 1] else -1
             errors[sign].append(abs(float(early) - final))
 

@@ -89,6 +89,19 @@ def test_settle_known_errors(case, rise, fall):
     assert values["err_mv"] == pytest.approx(max(rise, fall), abs=1e-4)
 
 
+def test_settle_reads_range_2_at_gain_2():
+    values = figures("settle", CASES / "settle_range2.dat")
+    assert values["err_rise_mv"] == pytest.approx(0.9, abs=1e-4)
+    assert values["err_fall_mv"] == pytest.approx(0.5, abs=1e-4)
+
+
+# the old script passed each of these, the first with 0.009 mV
+@pytest.mark.parametrize("case", ["settle_tiny.dat", "settle_inverted.dat", "settle_range_wrong.dat"])
+def test_settle_rejects_output_that_does_not_follow(case):
+    result = run("settle", CASES / case)
+    assert result.returncode != 0 and "output step" in result.stderr and not result.stdout
+
+
 def test_settle_rejects_short_stretch():
     result = run("settle", CASES / "line_outlier2.dat")
     assert result.returncode != 0 and "stretch" in result.stderr and not result.stdout

@@ -45,12 +45,12 @@ def test_range1_known_figures():
     assert values["recover_pos"] == 2
     assert values["recover_neg"] == 3
     assert values["recover_samples"] == 3
-    assert values["first_error_pos_mv"] == pytest.approx(40.0, abs=1e-6)
-    assert values["first_error_neg_mv"] == pytest.approx(-30.0, abs=1e-6)
-    assert values["first_error_mv"] == pytest.approx(40.0, abs=1e-6)
-    assert values["overrange_pos_mv"] == pytest.approx(799.5, abs=1e-6)
-    assert values["overrange_neg_mv"] == pytest.approx(-750.5, abs=1e-6)
-    assert values["midscale_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert values["first_error_pos_mv"] == pytest.approx(39.8, abs=1e-6)
+    assert values["first_error_neg_mv"] == pytest.approx(-30.2, abs=1e-6)
+    assert values["first_error_mv"] == pytest.approx(39.8, abs=1e-6)
+    assert values["overrange_pos_mv"] == pytest.approx(799.3, abs=1e-6)
+    assert values["overrange_neg_mv"] == pytest.approx(-750.7, abs=1e-6)
+    assert values["midscale_mv"] == pytest.approx(0.7, abs=1e-6)
     assert values["drift_mv"] == pytest.approx(0.2, abs=1e-6)
 
 
@@ -60,9 +60,9 @@ def test_range2_negative_first():
     assert values["recover_pos"] == 5
     assert values["recover_samples"] == 5
     assert values["first_error_neg_mv"] == pytest.approx(-1.0, abs=1e-6)
-    assert values["first_error_mv"] == pytest.approx(12.0, abs=1e-6)
-    assert values["overrange_neg_mv"] == pytest.approx(-850.5, abs=1e-6)
-    assert values["overrange_pos_mv"] == pytest.approx(879.5, abs=1e-6)
+    assert values["first_error_mv"] == pytest.approx(11.8, abs=1e-6)
+    assert values["overrange_neg_mv"] == pytest.approx(-850.7, abs=1e-6)
+    assert values["overrange_pos_mv"] == pytest.approx(879.3, abs=1e-6)
 
 
 def test_output_that_never_returns_fails_the_limit():
@@ -76,10 +76,17 @@ def test_skip_leaves_the_figures():
     assert figures(CASES / "overrange_range1.dat", "--skip", "0") == figures(CASES / "overrange_range1.dat")
 
 
+# the old script counted one sample of recovery here, against the end of the record
+def test_output_left_off_after_over_range_fails():
+    result = run(CASES / "overrange_offset.dat")
+    assert result.returncode != 0 and "4.8 mV off" in result.stderr and not result.stdout
+
+
 # broken input
 
 BROKEN = {
     "overrange_moving.dat": "still moving",
+    "overrange_offset.dat": "off the mid-scale output before",
     "overrange_one_sign.dat": "0 negative over-range samples",
     "overrange_in_range.dat": "neither mid-scale nor over-range",
     "overrange_short.dat": "at least 4 needed",

@@ -54,3 +54,26 @@ def test_missing_core_fails():
 def test_core_without_gates_fails():
     with pytest.raises(stb.BenchError, match="no gates found on"):
         stb.open_core((CASES / "core_no_gates.spice").read_text())
+
+
+# low-frequency phases of the loops, as benches/stb.sp prints them
+RIGHT_SIGN = {"lf_phase_sample_deg": "-84.0228", "lf_phase_hold_deg": "-82.7602",
+              "lf_phase_cm_sample_deg": "-85.5496", "lf_phase_cm_hold_deg": "-84.5549"}
+
+
+def test_loops_of_the_right_sign_pass():
+    stb.check_loop_sign(RIGHT_SIGN)
+
+
+# the differential loop with the gates crossed at the core (stb at tt, gain 2), whose pm of 271.6 deg
+# passed the old bench
+@pytest.mark.parametrize("name, phase", [("lf_phase_sample_deg", "95.9744"), ("lf_phase_hold_deg", "97.2396"),
+                                         ("lf_phase_cm_hold_deg", "-264.5")])
+def test_loop_of_the_wrong_sign_fails(name, phase):
+    with pytest.raises(stb.BenchError, match="wrong sign"):
+        stb.check_loop_sign({**RIGHT_SIGN, name: phase})
+
+
+def test_unreadable_phase_fails():
+    with pytest.raises(ValueError):
+        stb.check_loop_sign({**RIGHT_SIGN, "lf_phase_hold_deg": "nan?"})

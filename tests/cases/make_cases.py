@@ -101,9 +101,13 @@ def line_case(name, outlier1, outlier2):
     write(name, *build(periods))
 
 
-def settle_case(name, rise_errors, fall_errors):
-    """Stretches of 5 samples at 0, +0.6, -0.6, +0.6, -0.6 V with known errors at 200 ns."""
-    periods = [{"vin": 0.0, "held": 0.0, "range": 0} for _ in range(5)]
+def settle_case(name, rise_errors, fall_errors, gain=1, follow=1.0):
+    """Stretches of 5 samples at 0, +0.6, -0.6, +0.6, -0.6 V of output with known errors at 200 ns.
+
+    The input is the output over gain, so that range 2 is read at gain 2; follow scales
+    the whole output against the input, as a stage that does not follow would.
+    """
+    periods = [{"vin": 0.0, "held": 0.0, "range": gain - 1} for _ in range(5)]
     errors = {+1: list(rise_errors), -1: list(fall_errors)}
     previous = 0.0
     for level in (0.6, -0.6, 0.6, -0.6):
@@ -117,7 +121,11 @@ def settle_case(name, rise_errors, fall_errors):
             {"vin": level, "held": level},
         ]
         for period in stretch:
-            period["range"] = 0
+            period["range"] = gain - 1
+            period["vin"] /= gain
+            for key in ("held", "v200"):
+                if key in period:
+                    period[key] *= follow
         periods += stretch
         previous = level
     write(name, *build(periods))
@@ -180,6 +188,11 @@ def main():
     line_case("line_outlier1.dat", outlier1=1.1e-3, outlier2=0.55e-3)
     settle_case("settle_rise.dat", rise_errors=(0.9e-3, 0.3e-3), fall_errors=(0.2e-3, 0.5e-3))
     settle_case("settle_fall.dat", rise_errors=(0.3e-3, 0.7e-3), fall_errors=(1.1e-3, 0.4e-3))
+    settle_case("settle_range2.dat", rise_errors=(0.9e-3, 0.3e-3), fall_errors=(0.2e-3, 0.5e-3), gain=2)
+    settle_case("settle_tiny.dat", rise_errors=(0.9e-3, 0.3e-3), fall_errors=(0.2e-3, 0.5e-3), follow=0.01)
+    settle_case("settle_inverted.dat", rise_errors=(0.9e-3, 0.3e-3), fall_errors=(0.2e-3, 0.5e-3), follow=-1.0)
+    settle_case("settle_range_wrong.dat", rise_errors=(0.9e-3, 0.3e-3), fall_errors=(0.2e-3, 0.5e-3), gain=2,
+                follow=0.5)
     sine_case("sine_hd3.dat", amplitude=0.55, hd2_dbc=-66.0, hd3_dbc=-60.0)
     sine_case("sine_hd2.dat", amplitude=0.55, hd2_dbc=-60.0, hd3_dbc=-66.0)
     sine_case("sine_short.dat", amplitude=0.55, hd2_dbc=-66.0, hd3_dbc=-60.0, extra=0, count=63)

@@ -31,7 +31,8 @@ def write(name, periods):
 
 
 def main():
-    # range 1: positive recovers in 2, negative in 3; 1.0 mV is inside the band and 1.5 mV outside
+    # range 1, against the mid-scale output 0.2 mV above the end of the record: positive recovers in 2,
+    # negative in 3; 0.8 mV is inside the band and 1.7 mV outside
     write("overrange_range1.dat", record(0, [
         (0.9, 0.8, [40e-3, 1.0e-3, -0.3e-3, 0.2e-3, 0.0]),
         (-0.9, -0.75, [-30e-3, -1.5e-3, 1.0e-3, -0.2e-3, 0.0]),
@@ -39,7 +40,7 @@ def main():
 
     # range 2, negative first: negative recovers in 1, positive in 4
     write("overrange_range2.dat", record(1, [
-        (-0.45, -0.85, [-1.0e-3, 0.9e-3, -0.5e-3, 0.0, 0.0]),
+        (-0.45, -0.85, [-0.8e-3, 0.9e-3, -0.5e-3, 0.0, 0.0]),
         (0.45, 0.88, [12e-3, -0.4e-3, 0.3e-3, -1.5e-3, 0.2e-3, 0.0]),
     ]))
 
@@ -47,6 +48,12 @@ def main():
     write("overrange_stuck.dat", record(0, [
         (0.9, 0.8, [0.8, 0.8, 0.8, 0.8, 0.8]),
         (-0.9, -0.8, [-5e-3, 0.0, 0.0, 0.0, 0.0]),
+    ]))
+
+    # the output stays 5 mV off after the first over-range sample, which the end of the record alone hides
+    write("overrange_offset.dat", record(0, [
+        (0.9, 0.8, [5e-3, 5e-3, 5e-3, 5e-3, 5e-3]),
+        (-0.9, -0.8, [5e-3, 5e-3, 5e-3, 5e-3, 5e-3]),
     ]))
 
     # broken records
