@@ -845,7 +845,7 @@ proc ca_extend {name x} {
 }
 
 proc array_part_draw {} {
-    global ca_risers ca_gates ca_bars ca_count ca_span
+    global ca_risers ca_gates ca_bars ca_count ca_span ca_edge
 
     # sizes from circuits/sh_array.spice and circuits/sh_cmfb.spice
     # model, finger width, length and fingers; the netlist width is finger width times fingers
@@ -1238,13 +1238,18 @@ proc array_part_draw {} {
     set right_pins {p2b resb inn vbcm}
     set upin0 [expr {$uside(vcmx) + 1.5}]
     set uend [expr {$upin0 + 1.2 * [llength $left_pins] + 0.5}]
+    set ca_edge(ports) {}
+    set ca_edge(rails) $uend
     foreach s {-1 1} {
         foreach net $side_nets {
             set x [expr {$s * $uside($net)}]
             ca_rect metal3 [expr {$x - 0.25}] $ybottom [expr {$x + 0.25}] [expr {$ytop($net) + 0.25}]
             ca_via 2 $x $ytop($net)
             if {[info exists ybot($net)]} {ca_via 2 $x $ybot($net)}
-            if {$s < 0} {ca_label $net metal3 $x [expr {$ybottom + 0.1}]}
+            if {$s < 0} {
+                ca_label $net metal3 $x [expr {$ybottom + 0.1}]
+                lappend ca_edge(ports) $net $x
+            }
         }
     }
     foreach s {-1 1} pins [list $left_pins $right_pins] {
@@ -1254,6 +1259,7 @@ proc array_part_draw {} {
             ca_rect metal3 [expr {$x - 0.25}] $ybottom [expr {$x + 0.25}] [expr {$ybot($net) + 0.25}]
             ca_via 2 $x $ybot($net)
             ca_label $net metal3 $x [expr {$ybottom + 0.1}]
+            lappend ca_edge(ports) $net $x
             incr i
         }
     }
@@ -1289,16 +1295,14 @@ proc core_port {net layer x1 y1 x2 y2} {
     port make
 }
 
-# ports that the parts bring to their outer edges, with the x of each
+# ports that the parts bring to their outer edges, with the x of each; the array's follow its width
 proc core_edge_ports {} {
-    return {
-        array {p1e -113.12 p2 -114.32 p2r -115.52 res -116.72 vcmx -117.92 p1 -119.42 p1b -120.62
-               p1r -121.82 p1rb -123.02 inp -124.22 vcm -125.42 p2b 119.42 resb 120.62 inn 121.82 vbcm 123.02}
-        ota {pd -24 vbp -16 vcp -8 vcn 7 vbn 16}
-    }
+    global ca_edge
+    return [dict create array $ca_edge(ports) ota {pd -24 vbp -16 vcp -8 vcn 7 vbn 16}]
 }
 
 proc core_draw {} {
+    global ca_edge
     ota_part_draw
     array_part_draw
 
@@ -1317,12 +1321,13 @@ proc core_draw {} {
     }
 
     # supply straps outside the array, one pair a side
+    set rails [ota_grid $ca_edge(rails)]
     foreach side {-1 1} {
-        set vss_in [expr {$side * 129.0}]
-        set vss_out [expr {$side * 131.0}]
-        set vdd_in [expr {$side * 133.0}]
-        set vdd_out [expr {$side * 135.0}]
-        set edge [expr {$side * 127.12}]
+        set vss_in [ota_grid [expr {$side * ($rails + 1.88)}]]
+        set vss_out [ota_grid [expr {$side * ($rails + 3.88)}]]
+        set vdd_in [ota_grid [expr {$side * ($rails + 5.88)}]]
+        set vdd_out [ota_grid [expr {$side * ($rails + 7.88)}]]
+        set edge [expr {$side * $rails}]
         set ota_edge [expr {$side * 60.0}]
 
         core_rect metal2 [expr {min($vss_in, $vss_out)}] -193.66 [expr {max($vss_in, $vss_out)}] 3.0
@@ -1337,13 +1342,13 @@ proc core_draw {} {
         core_rect metal1 [expr {min($edge, $vdd_out)}] -192.06 [expr {max($edge, $vdd_out)}] -191.06
         core_rect via1 [expr {min($vdd_in, $vdd_out)}] -192.06 [expr {max($vdd_in, $vdd_out)}] -191.06
     }
-    core_port vss metal2 -131.0 -100.0 -129.0 -98.0
-    core_port vdd metal2 -135.0 -100.0 -133.0 -98.0
+    core_port vss metal2 [ota_grid [expr {-$rails - 3.88}]] -100.0 [ota_grid [expr {-$rails - 1.88}]] -98.0
+    core_port vdd metal2 [ota_grid [expr {-$rails - 7.88}]] -100.0 [ota_grid [expr {-$rails - 5.88}]] -98.0
 
     # ports at the outer edges of the parts
     set edges [core_edge_ports]
     foreach {net x} [dict get $edges array] {
-        core_port $net metal3 [expr {$x - 0.25}] -234.65 [expr {$x + 0.25}] -233.65
+        core_port $net metal3 [ota_grid [expr {$x - 0.25}]] -234.65 [ota_grid [expr {$x + 0.25}]] -233.65
     }
     foreach {net x} [dict get $edges ota] {
         core_port $net metal3 [expr {$x - 0.2}] 126.1 [expr {$x + 0.2}] 127.1
