@@ -1016,12 +1016,16 @@ proc array_part_draw {} {
         set in [expr {$s < 0 ? "inp" : "inn"}]
         set resdev [expr {$s < 0 ? [concat $size(cmfb_n) res] : [concat $size(cmfb_p) resb]}]
 
-        # cmfb switches
-        set r [ca_group $s 0.4 $ydev vbcm vcmfb [list $resdev] 1]
-        set uvcmfb [lindex $r 1]
-        set r [ca_group $s 0 $ydev vcmfb tp$sfx [list [concat $size(cmfb_n) p2]] 1 [lindex $r 1]]
+        # cmfb switches, each refresh gate with its two halves on either side of a tp riser
+        set r [ca_group $s 0.4 $ydev vbcm tp$sfx [list [concat $size(cmfb_p) p1b]] 1]
         set utp [lindex $r 1]
-        set r [ca_group $s 0 $ydev tp$sfx vbcm [list [concat $size(cmfb_n) p1]] 1 [lindex $r 1]]
+        set r [ca_group $s 0 $ydev tp$sfx vbcm [list [concat $size(cmfb_nlvt) p1]] 1 [lindex $r 1]]
+        set r [ca_group $s 0 $ydev vbcm vcmfb [list $resdev] 1 [lindex $r 1]]
+        set uvcmfb [lindex $r 1]
+        set r [ca_group $s 0 $ydev vcmfb tp$sfx [list [concat $size(cmfb_nlvt) p2]] 1 [lindex $r 1]]
+        set utp2 [lindex $r 1]
+        set r [ca_group $s 0 $ydev tp$sfx vcmfb [list [concat $size(cmfb_p) p2b]] 1 [lindex $r 1]]
+        set uvcmfb2 [lindex $r 1]
         set r [ca_group $s [expr {[lindex $r 2] + 0.6}] $ydev $out bp$sfx [list [concat $size(cmfb_nlvt) p2]] 1]
         set uout [lindex $r 0]
         set ubp0 [lindex $r 1]
@@ -1052,7 +1056,10 @@ proc array_part_draw {} {
         ca_place cs$sfx [expr {$s * $uc}] $ysense [expr {$s < 0}] sky130::sky130_fd_pr__cap_mim_m3_1 cs$sfx w $sense l $sense
         set ccap($s) $uc
         set plate_top [expr {$ysense - $sense / 2.0 + 0.195}]
-        set special [list $uvcmfb [list metal4 $plate_top]]
+        set special [list $uvcmfb [list metal4 $plate_top] $uvcmfb2 [list metal4 $plate_top]]
+        if {$uvcmfb2 > $uc + $sense / 2.0 - 0.5} {
+            error "second vcmfb riser falls outside its sense cap"
+        }
         if {$uout > $uc + $sense / 2.0 + 0.5} {
             error "cmfb output tap falls outside its sense cap"
         }
@@ -1069,6 +1076,12 @@ proc array_part_draw {} {
         set ur [expr {$utp + 1.0}]
         ca_place cr$sfx [expr {$s * $ur}] $yrefresh [expr {$s < 0}] sky130::sky130_fd_pr__cap_mim_m3_1 cr$sfx w $refresh l $refresh
         lappend special $utp [list metal4 [expr {$yrefresh + $refresh / 2.0 - 0.195}]]
+
+        # the second tp riser joins the first on a metal4 bar above the refresh cap
+        set ybar [expr {$ycollect - 1.0}]
+        ca_urect metal4 $s [expr {$utp - 0.25}] [expr {$ybar - 0.25}] [expr {$utp2 + 0.25}] [expr {$ybar + 0.25}]
+        lappend special $utp2 [list metal4 [expr {$ybar - 0.25}]]
+
         set utab [expr {$ur + 2.6}]
         ca_urect metal3 $s [expr {$utab - 0.3}] [expr {$yrefresh + $half_refresh - 0.1}] [expr {$utab + 0.3}] [expr {$ycollect + 0.25}]
         ca_urect metal3 $s [expr {min($utab, $ubp0) - 0.25}] [expr {$ycollect - 0.25}] [expr {max($ubp1, $ubp0) + 0.25}] [expr {$ycollect + 0.25}]
