@@ -60,6 +60,9 @@ Excess noise of the load devices
 Output common mode on the drawn core
    On the extracted core the output common mode crept to 1.031 V at ss_cold and 1.073 V at fs_cold over about 10 us, where the schematic settled at 0.941 V, and start-up took 8.0 us and 10.0055 us against 10 (start). Written in its drawn units with the old resistors, the schematic still settled at 0.939 V, so the kit's width-dependent threshold shift was not the cause. The OTA's resistors are drawn as series segments (the sink resistor as two 5.73 x 15.4 um pieces, the control resistor as two 1.41 x 4.82 um, the booster tail as four 0.69 x 9.68 um), and each segment adds a head resistance: 4%, 11% and 8.5% above the single resistors of the schematic, which the bias replicas did not have. LVS compares no resistor bodies, so it did not see this. The sinks lost current, vcmfb rose to about 0.87 V at ss_cold, and there the CMFB's NMOS refresh switches barely conduct, so the charge of the sense caps drifted. The schematic with the drawn segments reproduced the extraction (1.021 V, 7.5 us). sh_ota is now written as its drawn units and segments, each replica of sh_bias is built from the same units and segments, the sinks take 116 uA at tt and vbcm is trimmed for 0.9 V there. The output common mode settles at 0.895, 0.943, 0.889 and 0.843 V at tt, ss_cold, ss_hot and ff_hot, between 0.846 and 1.009 V at the crossings, and start-up takes at most 8.0 us, at fs_cold (start, extracted core). fs_cold still drifts, because its vcmfb stays near where the refresh switches weaken. Refresh switches that conduct there, as transmission gates or lvt devices, would need the array part to be redrawn and were left for later.
 
+Refresh switches below threshold at the cold corners
+   The CMFB's refresh switches xs1, xs2, xs7 and xs8 were standard NMOS of 0.42/0.15 um. At ss_cold and fs_cold vbcm sits at 0.79 V and vcmfb at 0.82 to 0.85 V (start), and there the switches had 0.18 to 0.76 MOhm at ss_cold and 0.35 to 1.9 MOhm at fs_cold, up to 145 ns on a 75 fF refresh cap in a 245 ns phase (a DC deck of the switches alone at 10 mV). At fs_cold the output common mode still rose from 0.99 to 1.013 V between 6 and 16 us, and start-up took 8.0 us against 10 (start at fs_cold, one of the crossings). Each is now a transmission gate of an lvt NMOS of 0.42/0.15 um and an lvt PMOS of 0.42/0.5 um, the size of the CMFB's other PMOS. Over 0.79 to 0.85 V the gate has 18 to 36 kOhm at ss_cold and 17 to 30 kOhm at fs_cold, and at most 78 kOhm anywhere from 0.65 to 1.1 V. With equal widths the charges of the two halves cancel in part. A gate opening between 75 fF and 0.3 pF leaves -0.37 to +0.34 fC over 0.75 to 0.95 V at both corners, against -0.35 to -0.40 fC for the NMOS alone. The output common mode now settles at 0.955 V at fs_cold, and start-up takes 2.5 us there as at ss_cold (start). In the drawn core the two halves of each gate sit on either side of a riser to the top plate of its refresh cap, and the row makes the core 7.9 um wider on each side. core_settling is 0.21, 0.20, 0.59 and 0.27 mV at tt, ss_cold, ss_hot and ff_hot, against 0.21, 0.49, 0.59 and 0.29 mV before (core_step, extracted), and pd_current at ff_hot is 0.056 uA against 0.058 uA (pd).
+
 Operating point of the noise and loop decks
    After the OTA change the noise deck's operating point failed at ss_cold, and at tt the deck still printed a figure with the kT/C term read as zero. The behavioural common-mode source with a gain of 20 left Newton without a solution. It is now a pair of linear sources at unity common-mode gain, as the switched-capacitor loop has, and the noise deck stops with an error when the operating point or either noise analysis fails.
 
