@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the sample-and-hold was reviewed before design by reading the requirement, the plan, the kit's model files and Liberty, and by hand calculation. A second reading of the plan added three cases. The tables keep each finding that held, its fix and the bench or run that covers it. In the first two tables, figures marked CI come from ``make test`` in a fresh clone of commit b9b92f6, and figures marked with a make target come from that target on the same circuits, all on the schematic with estimated wire loads. They record the state in which those findings were closed, and the README's table of results holds the current figures. A finding marked "not run yet" has no simulation behind it.
+The plan of the sample-and-hold was reviewed before design by reading the requirement, the plan, the kit's model files and Liberty, and by hand calculation. A second reading of the plan added three cases. The tables keep each finding that held, its fix and the bench or run that covers it. In the first two tables, figures marked CI come from ``make test`` in a fresh clone of commit b9b92f6, and figures marked with a make target come from that target on the same circuits, all on the schematic with estimated wire loads. They record the state in which those findings were closed, and the README's table of results holds the current figures.
 
 Findings of the first review
 ----------------------------
@@ -34,7 +34,7 @@ Findings of the first review
      - With en high during the supply ramp the sequencer is never reset and may assert ready before any sample.
      - breaks power-up
      - pok from sh_bias holds sh_seq in reset; the release is synchronised
-     - start, row ready_valid: no early sample at any corner (CI); the sequencer's own bench from every state is not built yet
+     - start, row ready_valid: no early sample at any corner (CI); the sequencer's testbench tb/seq_tb.sv, row logic_bench, enables, powers down and loses the reference in every state
    * - 5
      - From a discharged start the CMFB converges in 16 to 18 periods, close to the start-up limit.
      - costs margin
@@ -54,7 +54,7 @@ Findings of the first review
      - An over-range sample in range 2 leaves the summing nodes off virtual ground and corrupts the next sample by about 48 mV.
      - beyond full scale
      - documented two-sample recovery
-     - the over-range bench is not built yet
+     - the over-range bench, row overrange_recovery: recovery in one sample at every corner and in both ranges, since 1.5 times full scale does not saturate the OTA (design notes, "No saturation at 1.5 times full scale")
    * - 9
      - The plan's MIM mismatch was six times too small.
      - costs margin
@@ -71,22 +71,26 @@ Cases of the second reading
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 30 36
+   :widths: 4 28 8 26 34
 
    * - #
      - Case
+     - Severity
      - Fix
      - Covered by
    * - 1
      - C3/C2 mismatch alone breaks 0.1% settling after a full step. With 2 pF capacitors C3/C2 has a sigma of about 0.13%, so the first sample after a 1.2 V step keeps about 1.6 mV of the old one at one sigma, while the settling and function rows run without mismatch.
+     - costs margin
      - The error is (1 - C3/C2) times the step, whatever the OTA does. With the plan's 2.8% a 3 sigma bound would take about 27 pF for each capacitor. The kit's model draws 0.47% (sw_mm_cmim in its global model file), which gives about 0.2 mV at one sigma, so the 2 pF capacitors are kept. If silicon matches the plan's figure and not the model's, the row would miss and C2 and C3 would have to grow.
      - row settling_mismatch of the project's configuration runs the settling sequence over 20 fixed-seed samples in both ranges at ss_hot: 0.68 mV at worst (CI)
    * - 2
      - No row checks the gain itself or its sign. Crossed inputs give -1 and -2, and five-unit feedback capacitors give 0.8 and 1.6, and both pass the fitted-line and ratio rows.
+     - hides a broken gain
      - The function bench prints the fitted slopes.
      - rows gain_range1 (0.99 to 1.01) and gain_range2 (1.98 to 2.02): 0.9998 to 1.0001 and 1.9993 to 2.0002 over the corners (CI)
    * - 3
      - The ADC samples at an internal edge that it cannot see. p1 may start 2 ns after p2 ends and C3 then pulls the outputs, while an ADC whose switch opens 5 ns after the clock falls samples the disturbed output.
+     - breaks the ADC interface
      - The sampling instant is defined at the ports. The SAR array samples on the falling clock edge and opens its switch within 5 ns of it, and sh_phases holds p1 off for at least 6 ns after that edge at every corner.
      - every bench reads held samples 5 ns after the falling clock edge; row hold_window bounds the clock edge to p1 at every corner: 6.74 ns at worst, at ff_hot (CI)
 
@@ -97,33 +101,40 @@ The first cut was reviewed on its simulated waveforms before the core was drawn.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 30 36
+   :widths: 4 28 8 26 34
 
    * - #
      - Case
+     - Severity
      - Fix
      - Covered by
    * - 1
      - Ready marks a sample that has not settled. After a cold enable with a full-scale input the first marked sample was 16.1 mV from its settled value 200 ns into its hold phase at ss_hot (first). The operating point with enable low leaves the hold caps near vss, and the power-good replica watched vbp only from above, so reset was released with vbp 61 mV and vbn 40 mV low, and the output common mode stood 0.3 V high.
+     - breaks the first samples
      - A second replica in sh_bias, without a cascode, holds pok low until vbp is within about 25 mV of its final value from below. After a cold enable the first marked sample now comes 3.3 us after enable at ss_hot. After 100 us of power-down the held lines pass at once, and ready comes 1.99 us after enable.
      - row first_sample of the project's configuration, both signs at every corner, after a cold enable and after 100 us of power-down: 0.84, 0.78, 0.10 and 0.20 mV at tt, ss_cold, ss_hot and ff_hot on the extracted core (CI of be12da6)
    * - 2
      - SFDR had 2.1 dB of margin at ss_cold (62.1 dBc). A sweep of the tone frequency put HD3 at -62.4 dBc at bin 29 and -83.2 dBc at bin 3, so the cause was the signal-dependent tracking delay of the input gates, whose on-resistance peaked at 452 Ohm at mid-scale, and not the output swing of the OTA.
+     - costs margin
      - Input gates three times wider (30/96 um, 82 to 150 Ohm at ss_cold), with the p1 and p1r drivers scaled to the new load.
      - sfdr on the extracted core: 71.3, 68.4, 73.6 and 89.7 dBc at tt, ss_cold, ss_hot and ff_hot (CI of be12da6). The stretch row sfdr_stretch of 66 dBc is met at every corner
    * - 3
      - Untrimmed offset sigma rose to 5.2 mV with the degenerated sinks.
+     - costs margin
      - ``make offset`` (20 fixed-seed samples at tt) named the two largest contributors: the input pair (1.67 mV input-referred) and the 1 um wide sink degeneration resistors (1.40 mV). The resistors are now 5.73 um wide, with 0.18 mV, and the input-referred sigma fell from 2.13 mV to 1.48 mV.
      - row offset (reported): sigma 2.13 mV at the output over 20 fixed-seed samples, against 5.24 mV before (CI of be12da6)
    * - 4
      - Magic draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and every resistor of the OTA was 1 um wide.
+     - blocks the layout
      - Sink degeneration 5.73 x 30.8 um, common-mode control degeneration 1.41 x 9.64 um, booster tails 0.69 x 38.7 um, each within 0.3% of its old value at tt. The bias replicas use the same units (eleven for the sink gate, four for the common-mode gate), so the ratios hold over the corners.
      - every row of the configuration was rerun on the extracted core (CI of be12da6)
    * - 5
      - The phases bench loaded sh_phases with the array alone, so its timing rows saw neither sh_top's estimated wire loads between the two blocks nor the CMFB's switches. With those loads hold_start was 6.3 ns at ss_cold against 5 ns, and with the drawn core's wiring 8.8 ns.
+     - breaks timing
      - The end of p1 and the start of p2 are each timed from the clock by a poly RC delay, which spreads far less over the corners than a ramped line, and p2 no longer waits for p1's ramp. The start of p2 is read by an inverter near mid supply into a split NMOS and PMOS gate load, so that it holds where the resistor and process corners part (the crossings). The strong drivers make the timing nearly independent of the line load.
      - phases, loaded by the extracted core and sh_top's wire loads: hold_start 3.72 to 4.70 ns, non_overlap at least 2.36 ns and early_phase_lead at least 1.13 ns over the four corners (CI of be12da6); ``make crossings`` holds them at the crossings too
    * - 6
      - The drawn wiring of C1b's top plates coupled 0.9 fF more to the own-side output than to the other, which adds to C2 in range 2 only. The first sample after a 1.2 V step then kept 0.5 mV of the old one, on top of the settling error, and settling in range 2 missed 1.2 mV at ss_cold and ss_hot on the extracted core.
+     - breaks settling
      - Each MIM unit's metal4 bottom-plate strap faced the next unit's top plate across a 2.9 um gap, and the outp riser ran under xn's own metal5 line at the top edge. Grounded metal4 shields now fill the column gaps, and each output rises in a gap of its own, midway between the summing lines. C2 and C3 now differ by 0.04 fF in range 2 and 0.07 fF in range 1, a memory of 0.02 to 0.04 mV after a 1.2 V step, by charge conservation over every capacitance of the extracted netlist.
      - settle on the extracted core: 0.62 mV at worst, at ss_hot in range 2, and 1.14 mV for the worst of 40 fixed-seed samples of settling_mismatch; the core alone, row core_settling, 0.59 mV at worst (CI of be12da6)

@@ -15,6 +15,7 @@ BENCHES = {
     "phases": "sh_phases",
     "func": "sh_core, sh_seq",
     "wake": "sh_seq, sh_bias",
+    "noise": "sh_ota, sh_array",
 }
 ROW = re.compile(r"^row (\S+), (.+?): (.+?) at (\S+(?: \S+=\S+)*)(?:;.*)?$")
 
@@ -98,10 +99,20 @@ def main():
     described = {"ss_cold": "ss, 1.71 V, -20 C, res and cap high"}
     for corner in CORNERS:
         head += [f"   * - {corner}", f"     - {described[corner] if corner in described else describe(corner)}"]
-    head += ["", f"Items not met or not run: {broken}.", ""]
+    head += ["", f"Commit: {commit()}. Items not met or not run: {broken}.", ""]
     Path(args.doc).write_text("\n".join(head + lines).rstrip() + "\n")
     print(f"crossings: {broken} items not met or not run; table in {args.doc}")
     return 1 if broken else 0
+
+
+def commit():
+    """The checked-out commit, and whether the tree differed from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    if head.returncode != 0 or status.returncode != 0:
+        return "unknown (git did not answer)"
+    changed = " with uncommitted changes" if status.stdout.strip() else ""
+    return f"{head.stdout.strip()}{changed}"
 
 
 def describe(corner):

@@ -136,7 +136,7 @@ layout/sh_core.tcl draws the core with the PDK's device generators in Magic. The
 
 ![layout of sh_core](doc/sh_core_layout.png)
 
-The extracted netlist carries capacitance only. Magic's extraction holds each drawn unit as its own device, 429 in all. `make extracted` writes it with `signoff extract` and merges each group of parallel devices of equal size into one kit instance with m=N mult=N (scripts/merge_parallel.py), which gives 122 instances and keeps the mismatch of each group, since the kit's models scale the mismatch draw with the square root of w l mult. The merged netlist, build/extracted/sh_core_merged.spice, is what every bench simulates, and signoff matches it against the schematic before each run. It is a build product and is never committed.
+The extracted netlist carries capacitance only. Magic's extraction holds each drawn unit as its own device, 433 in all. `make extracted` writes it with `signoff extract` and merges each group of parallel devices of equal size into one kit instance with m=N mult=N (scripts/merge_parallel.py), which gives 126 instances and keeps the mismatch of each group, since the kit's models scale the mismatch draw with the square root of w l mult. The merged netlist, build/extracted/sh_core_merged.spice, is what every bench simulates, and signoff matches it against the schematic before each run. It is a build product and is never committed.
 
 ## Model and logic
 
