@@ -135,6 +135,24 @@ Sequencer cost in the whole circuit
 Sparse solver of the transients
    The whole circuit makes a matrix of about 3200 equations, which ngspice factors with its default sparse solver. KLU took func at tt in 81 s against 110 s side by side, with err_mv 0.27825 against 0.27833 mV and the same gains. Every transient deck now sets ``.option klu``, and the noise, loop-gain and operating-point decks keep the default solver, since KLU breaks .noise and those decks are short. Against the CI run of 1677362 on the default solver, the CI run of 1f56170 on KLU moved every voltage figure at the corners by under 10 uV and sfdr by under 0.05 dB. pd_current rose from 0.0170 to 0.0196 uA at tt and from 0.0556 to 0.0582 uA at ff_hot, against 1 uA. In the ratio bench 19 of the 20 mismatch samples moved by under 1 uV, but in sample 13 the range-1 gain went from 1.00003 to 1.00062 and the offset from -2.83 to -2.09 mV, so the gain ratio's lowest sample fell from 2.0003 to 1.9995 and the offset sigma from 2.72 to 2.69 mV. The range-1 samples of that bench are read 1.5 to 3.5 us after ready, within the slow offset tail that range 1 shows after enable ("Offset fitted on a start-up tail"), and in that sample the tail came out differently under the two solvers. A first comparison, 137 s against 109 s, had been made at different loads and had kept KLU out. A vntol of 1 uV (106 s against 97 s) and Gear integration (150 s against 118 s, and settling at ss_hot in range 2 moved from 0.625 to 0.582 mV) were tried side by side and kept out.
 
+Settling read on a stage that does not follow
+   meas/settle.py took each step's error against the final held value of its stretch and never compared the output step with the input step, so a record whose output moved a hundredth of the input step passed with 0.009 mV (tests/cases/settle_tiny.dat), and an inverted output or a range-2 output at gain 1 passed as well. The script now fails a run where the output step differs from the gain of the range times the input step by more than 5%. The gain is read from the range column, so range 2 is held to 2. The simulated records pass the check (settle at tt in range 1, 0.240 mV).
+
+Over-range recovery against the end of the record
+   meas/overrange.py counted the recovery against the last sample of the record, so an output that stayed 5 mV off after the over-range sample gave one sample of recovery, as a clean record does (tests/cases/overrange_offset.dat). The reference is now the mid-scale output before the first over-range sample, and a run fails where the end of the record is more than 1.2 mV from it. On the circuit of 923f277 the range-1 record at tt still recovered in one sample, with the end 0.78 mV below the reference, which is the start-up tail of range 1 (overrange at tt, gain 1).
+
+Active current of a stage that never starts
+   benches/active.sp averaged the supply current from 3.0005 us and printed it whatever the stage did. With the reference current off the bias never starts, and the old deck gave 192 uA, which meets the row (a copy of the active deck at tt with iiref at 0). The deck now prints the current only where ready stays high and the held output moves at least 0.55 V peak to peak through the window, and otherwise prints no figure, which fails the row. The window also started 1.2 ns before ready rose at tt, so it now starts 5 ns after the falling edge at which ready rises, over the same eight periods. At tt the current is 422.3 uA before and after.
+
+Loop of the wrong sign
+   The phase margin was read as 180 degrees plus the loop's phase at crossover, which passes a loop of the wrong sign. With the OTA's gates crossed in the loop-gain deck (stb at tt, gain 2) the bench printed a phase margin of 271.6 degrees. The deck now prints each loop's phase at 10 kHz, the first point of its sweep, and benches/stb.py fails the run unless every one lies between -135 and +45 degrees. The dominant pole sits near 1 kHz, so the right loops read -82 to -86 degrees there (stb at tt) and the crossed loop read +96 degrees. The sweep cannot start lower, because the 10 kH breaks that set the operating point load the summing nodes below a few kHz, and larger breaks left the AC matrix badly conditioned (a run with 10 MH and 1 F moved the sample-phase crossover from 28 to 15 MHz).
+
+kT/C at a fixed capacitance
+   benches/noise.sp added the kT/C of a fixed 2 pF, while the corners simulate the capacitors high or low. The deck now reads the capacitance of one array unit at the corner from an AC point and takes four of them. At ff_hot each capacitor is 1.758 pF, kT/C is 106.1 uV against 99.4 uV, and the noise row reads 238.3 uVrms against 235.5 uVrms (noise at ff_hot). At tt the figure is unchanged at 201.6 uVrms (2.000 pF).
+
+Range-2 phase gaps without a row
+   The phases bench printed the lead of p1e over p1r, the gap from p1r to p2 and the gap from p2 to p1e, and no row bound them, although p1r and p1e switch only C1b and the top plates. Rows early_phase_lead_range2 (at least 1 ns), non_overlap_range2 and non_overlap_fall_early (at least 2 ns) now hold them at every corner. A copy of sh_phases with the p1r pull-down cut to 0.42/0.5 um met every old row at tt and missed non_overlap_range2 with 0.21 ns (phases at tt).
+
 Real-number model
 -----------------
 
