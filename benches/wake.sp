@@ -29,18 +29,21 @@ rinn sign inn 1k
 
 .control
 save v(clk) v(outp) v(outn) v(ready) v(en)
-tran 2n 113.6u 0 50n
+tran 2n 118.1u 0 50n
 let vout = v(outp) - v(outn)
 
 meas tran ready_at when v(ready)=0.9 rise=2
 let ready_us = (ready_at - 105.511e-6)*1e6
 echo "ready_us = $&ready_us"
 
-* held samples from 3 us after enable against the sample 8 us after it
-meas tran settled find vout at=113.5055u
+* held samples from 3 us after enable against the settled sample 21 periods after ready at tt;
+* the run fails if the last six held samples spread by more than 0.1 mV or if fewer than 20 periods
+* separate ready from the settled sample, since a slow tail would otherwise pass unseen
+let tsettled = 118.0055e-6
+meas tran settled find vout at=$&tsettled
 let worst = 0
 let tread = 109.0055e-6
-repeat 5
+repeat 18
   meas tran held find vout at=$&tread
   let error = abs(held - settled)
   if error > worst
@@ -48,8 +51,33 @@ repeat 5
   end
   let tread = tread + 0.5e-6
 end
+
+let low = settled
+let high = settled
+let tread = tsettled - 2.5e-6
+repeat 5
+  meas tran held find vout at=$&tread
+  if held < low
+    let low = held
+  end
+  if held > high
+    let high = held
+  end
+  let tread = tread + 0.5e-6
+end
+let drift_mv = (high - low)*1000
+let settled_periods = (tsettled - ready_at)/0.5e-6
+
 let err_mv = worst*1000
+if drift_mv > 0.1
+  let err_mv = 1000
+end
+if settled_periods < 20
+  let err_mv = 1000
+end
 echo "err_mv = $&err_mv"
+echo "drift_mv = $&drift_mv"
+echo "settled_periods = $&settled_periods"
 
 * waveforms for the datasheet
 let vclk = v(clk)
