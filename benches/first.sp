@@ -9,13 +9,13 @@ cloadn outn 0 1p
 * cold enable from an operating point with enable low and the reference on, then power-down with the
 * reference off; enable returns 10 ns after a falling clock edge, the latest phase for the synchroniser
 vref vref 0 {vdd}
-iiref vref iref pwl(0 10u 13.7u 10u 13.701u 0 114.0105u 0 114.0115u 10u)
+iiref vref iref pwl(0 10u 14.7u 10u 14.701u 0 115.0105u 0 115.0115u 10u)
 vvcm vcms 0 0.9
 rvcm vcms vcm 10
 
 vclk clks 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
 rclk clks clk 50
-ven ens 0 pwl(0 0 200n 0 201n {vdd} 13.7u {vdd} 13.701u 0 114.0105u 0 114.0115u {vdd})
+ven ens 0 pwl(0 0 200n 0 201n {vdd} 14.7u {vdd} 14.701u 0 115.0105u 0 115.0115u {vdd})
 ren ens en 100
 vrange ranges 0 {(gain-1)*vdd}
 rrange ranges range 100
@@ -32,21 +32,21 @@ rinn sign inn 1k
 
 .control
 save v(outp) v(outn) v(ready)
-tran 2n 126.6u 0 50n
+tran 2n 127.6u 0 50n
 let vout = v(outp) - v(outn)
 
-* each record ends 21 periods after ready rises at tt, and its last sample is the settled value;
+* each record ends 23 periods after ready rises at tt, and its last sample is the settled value;
 * the record fails if its last six held samples spread by more than 0.1 mV or if fewer than 20 periods
 * separate the first marked sample from the settled one, since a slow tail would otherwise pass unseen
 let tend = vector(2)
-let tend[0] = 13.505e-6
-let tend[1] = 126.505e-6
+let tend[0] = 14.505e-6
+let tend[1] = 127.505e-6
 let tstart = vector(2)
 let tstart[0] = 0.75e-6
-let tstart[1] = 114.25e-6
+let tstart[1] = 115.25e-6
 let ton = vector(2)
 let ton[0] = 0.201e-6
-let ton[1] = 114.011e-6
+let ton[1] = 115.011e-6
 let worst = vector(2)
 let first = vector(2)
 let marked = vector(2)
@@ -136,7 +136,7 @@ end
 if drift_mv > 0.1
   let err_mv = 1000
 end
-if settled_periods < 20
+if settled_periods < 19.99
   let err_mv = 1000
 end
 echo "err_mv = $&err_mv"

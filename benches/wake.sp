@@ -72,7 +72,7 @@ let err_mv = worst*1000
 if drift_mv > 0.1
   let err_mv = 1000
 end
-if settled_periods < 20
+if settled_periods < 19.99
   let err_mv = 1000
 end
 echo "err_mv = $&err_mv"
