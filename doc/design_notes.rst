@@ -27,6 +27,25 @@ Tracking distortion at ss_cold
 Memory term from the drawn wiring
    On the extracted core the first sample after a full step in range 2 kept about 0.5 mV of the old one, and settling in range 2 missed 1.2 mV at ss_cold and ss_hot (1.43 and 1.39 mV, settle). Summed by charge conservation over every capacitance of the extracted netlist, C2 and C3 differed by 0.91 fF in range 2 and 0.05 fF in range 1. Each MIM unit's metal4 bottom-plate strap lay 2.9 um from the next unit's top plate with nothing between them, about 0.4 fF a pair, and the outp riser ran under xn's own metal5 line at the top edge. In range 1 the two nearly cancelled, and in range 2 C1b's top plates added 0.87 fF towards outp. Grounded metal4 shields now fill the column gaps, and each output rises in a gap of its own, midway between the summing lines. C2 and C3 now differ by 0.04 fF in range 2 and 0.07 fF in range 1, and the core's own bench reads 0.21, 0.93, 0.70 and 0.30 mV at tt, ss_cold, ss_hot and ff_hot, against 0.74, 1.41, 1.16 and 0.91 mV before (core_step, extracted). A shield across each row gap took the last 0.04 fF away but added 55 fF of ground load to each summing node, and was left out.
 
+Start-up tail of the idle C1b
+   In range 1 the first sample that ready marked after a cold enable was 1.16 mV off its settled value 200 ns into its hold phase (first, tt, gain 1), and the error shrank by about 0.88 a period, so it reads as an offset that fades over some 20 periods. Range 2 showed no such tail. In range 1 C1b is idle but not held. Its top plate is at vcmx in p1e and floats in p2, where its bottom plate is at vcm, and its bottom plate floats in p1, since its input gate runs on p1r. Its charge is therefore a state that only the plates' own capacitance moves. Each period the floating top follows the bottom by 0.951 of its step in p2 and the floating bottom follows the top by 0.924 in p1, so that the charge approaches its range-1 value by 0.951 times 0.924, or 0.878, a period. These are the ratios of C1b to C1b with about 5% more on its top plate and 8% more on its bottom plate, the wiring and switches of the extracted core. The operating point with enable low leaves both plates floating, with the top at 0.02 V and the bottom at 1.22 V, so C1b starts at -1.20 V against its range-1 value of about -0.45 V.
+
+   The differential output follows C1b's top plate, whose step in each p2 reaches the summing nodes through the drawn wiring, and the sides do not match there (C1b's top plate on the xp side has 5.6 fF to C3's top plate on the xn side, and the xn side 0.43 fF to the mirror node). A probe of the first bench's cold enable (range 1, 0.6 V output, tt, extracted core) read C1b at -1.08, -1.00, -0.93 and -0.87 V in the first four marked periods and the output 1.19, 1.05, 0.94 and 0.81 mV off, both shrinking by 0.88 a period, while vcmfb stayed within 0.3 mV of its final value from the first marked sample. The output common mode carried the same tail (1.4 mV falling to 0.6 mV). The common-mode loop and the bias lines were therefore not the cause. On the schematic C1b started at -0.86 V and approached its range-1 value by 0.957 a period, with only the switches' junctions on its plates, but every marked sample was within 0.08 mV of its settled value, since the schematic's sides match (same probe with ``--schematic``, and without KLU, which stopped on a time step there).
+
+   p2r now also runs while rst is high, so that the reset's p2 puts C1b across xn and vcm, as in range 2, and sets its charge to its range-1 value. The result is not exact, because the top plates come from about 0 V and the first p1e pulls vcmx down to 0.10 V, which is back to only 0.32 V at the end of the reset's p2 (0.48 V settled). C1b then starts at -0.58 V, and the first marked sample is 0.39 mV off at 200 ns (probe, tt). The worst marked sample of the first bench, after a cold enable and after 100 us of power-down, is now:
+
+   =======  ===============  ==============  ==============  ==============  ==============
+   corner   range 1, before  range 1, after  range 1, after  range 2, after  range 2, after
+            positive         positive        negative        positive        negative
+   =======  ===============  ==============  ==============  ==============  ==============
+   tt       1.16             0.38            0.19            0.23            0.10
+   ss_cold  1.11             0.46            0.19            0.28            0.22
+   ss_hot   0.11             0.15            0.15            0.24            0.20
+   ff_hot   0.24             0.19            0.19            0.16            0.16
+   =======  ===============  ==============  ==============  ==============  ==============
+
+   The figures are in mV, for a full-scale input of either sign before power-down (first, ``signoff sim signoff/samplehold.toml first --corner CORNER --at sign=SIGN --at gain=GAIN``). Range 2 read 0.21 mV at tt before the change. At ss_hot and ff_hot the range-1 worst is now the record after power-down, 0.15 and 0.19 mV against 0.11 mV at both before, since the reset's charge on C1b replaces the one that C1b kept through power-down. The wake bench reads 0.051 mV at tt against 0.298 mV before, since its short first record had left the tail running into power-down, and 0.024, 0.053 and 0.068 mV at ss_cold, ss_hot and ff_hot (wake). Holding C1b's bottom plate at vcm through p1 in range 1 would remove the state itself, but it needs a new phase in the drawn core.
+
 Summing-node switch too slow
    A 6 um plate switch gave a p2 time constant of 2.02 ns on C1 at ss_cold, against 2 ns (ron, ss_cold). The switch is now 8 um wide, giving 1.81 ns.
 
@@ -132,11 +151,14 @@ Sequencer cost in the whole circuit
 Sparse solver of the transients
    The whole circuit makes a matrix of about 3200 equations, which ngspice factors with its default sparse solver. KLU took func at tt in 81 s against 110 s side by side, with err_mv 0.27825 against 0.27833 mV and the same gains. Every transient deck now sets ``.option klu``, and the noise, loop-gain and operating-point decks keep the default solver, since KLU breaks .noise and those decks are short. Against the CI run of 1677362 on the default solver, the CI run of 1f56170 on KLU moved every voltage figure at the corners by under 10 uV and sfdr by under 0.05 dB. pd_current rose from 0.0170 to 0.0196 uA at tt and from 0.0556 to 0.0582 uA at ff_hot, against 1 uA. In the ratio bench 19 of the 20 mismatch samples moved by under 1 uV, but in sample 13 the range-1 gain went from 1.00003 to 1.00062 and the offset from -2.83 to -2.09 mV, so the gain ratio's lowest sample fell from 2.0003 to 1.9995 and the offset sigma from 2.72 to 2.69 mV. The range-1 samples of that bench are read 1.5 to 3.5 us after ready, within the slow offset tail that range 1 shows after enable ("Offset fitted on a start-up tail"), and in that sample the tail came out differently under the two solvers. A first comparison, 137 s against 109 s, had been made at different loads and had kept KLU out. A vntol of 1 uV (106 s against 97 s) and Gear integration (150 s against 118 s, and settling at ss_hot in range 2 moved from 0.625 to 0.582 mV) were tried side by side and kept out.
 
+Settled value taken inside a tail
+   first and wake took their settled value 8 and 6 periods after ready, where a third to a half of C1b's start-up tail remained (Start-up tail of the idle C1b), and first ran range 1 only. first read 0.82 mV at tt for a positive input and 0.68 mV for a negative one (first, tt, range 1, the bench before the change), where the same circuit is 1.16 mV off (first, tt, gain 1). Each record now ends at least 20 periods after ready, and its last sample is the settled value. A record fails (err_mv of 1000 mV) if its last six held samples spread by more than 0.1 mV, which the rows first_settled and wake_settled also bound as drift_mv, if fewer than 20 periods separate ready from the settled sample, or if ready marks nothing. first runs both ranges through gain, and each run costs about 3 minutes at tt against about 2 before. tests/test_records.py runs the decks' measures on made-up waveforms.
+
 Real-number model
 -----------------
 
 Offset fitted on a start-up tail
-   The first fit record ran range 1 from enable, and its fitted range-1 offset was -0.51 mV, while the settled offset in the 64-point record was about 0 mV. The range-1 output approaches its settled value by a factor of about 0.87 each period after enable, from about 1.1 mV at the first valid sample (overrange, tt, range 1), and the fit took its levels from the first 10 us. The agreement was 0.90 mV rms (model, tt). Range 2 shows no such tail, so the fit record now runs range 2 first and range 1 from 14 us, where the fitted range-1 offset is 0.05 mV and the agreement 0.65 mV rms (model_fit and sfdr decks at tt, model run offline).
+   The first fit record ran range 1 from enable, and its fitted range-1 offset was -0.51 mV, while the settled offset in the 64-point record was about 0 mV. The range-1 output approaches its settled value by a factor of about 0.87 each period after enable, from about 1.1 mV at the first valid sample (overrange, tt, range 1), and the fit took its levels from the first 10 us. The agreement was 0.90 mV rms (model, tt). Range 2 shows no such tail, so the fit record now runs range 2 first and range 1 from 14 us, where the fitted range-1 offset is 0.05 mV and the agreement 0.65 mV rms (model_fit and sfdr decks at tt, model run offline). The tail came from the idle C1b, and reset now sets C1b's charge (Start-up tail of the idle C1b).
 
 Sampling instant 0.28 ns late
    The remaining error followed the input's slope, as a sampling instant 0.28 ns later than that of the transistors would, although the tracking time constant fitted on the 64-point record itself (3.51 ns) equalled the one from the fit record. The model's tracking step and the testbench's input update fell on the same instants, so the model read the input one step (0.25 ns) late about as often as not, and it then held the last step's value until the aperture. The model now reads the input after its update at each step and carries the tracking forward to the aperture along the last slope. The agreement is 0.22 mV rms (same runs).
