@@ -35,7 +35,7 @@ save v(outp) v(outn) v(ready)
 tran 2n 127.6u 0 50n
 let vout = v(outp) - v(outn)
 
-* each record ends 23 periods after ready rises at tt, and its last sample is the settled value;
+* the records end 23 and 21 periods after ready rises at tt, and the last sample of each is its settled value;
 * the record fails if its last six held samples spread by more than 0.1 mV or if fewer than 20 periods
 * separate the first marked sample from the settled one, since a slow tail would otherwise pass unseen
 let tend = vector(2)

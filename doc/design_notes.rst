@@ -44,7 +44,7 @@ Start-up tail of the idle C1b
    ff_hot   0.24             0.19            0.19            0.16            0.16
    =======  ===============  ==============  ==============  ==============  ==============
 
-   The figures are in mV, for a full-scale input of either sign before power-down (first, ``signoff sim signoff/samplehold.toml first --corner CORNER --at sign=SIGN --at gain=GAIN``). Range 2 read 0.21 mV at tt before the change. At ss_hot and ff_hot the range-1 worst is now the record after power-down, 0.15 and 0.19 mV against 0.11 mV at both before, since the reset's charge on C1b replaces the one that C1b kept through power-down. The wake bench reads 0.051 mV at tt against 0.298 mV before, since its short first record had left the tail running into power-down, and 0.024, 0.053 and 0.068 mV at ss_cold, ss_hot and ff_hot (wake). Holding C1b's bottom plate at vcm through p1 in range 1 would remove the state itself, but it needs a new phase in the drawn core.
+   The figures are in mV, for a full-scale input of either sign before power-down (first, ``signoff sim signoff/samplehold.toml first --corner CORNER --at sign=SIGN --at gain=GAIN``). Range 2 read 0.21 mV at tt before the change. At ss_hot and ff_hot the range-1 worst is now the record after power-down, 0.15 and 0.19 mV against 0.11 mV at both before, since the reset's charge on C1b replaces the one that C1b kept through power-down. The wake bench reads 0.051 mV at tt against 0.298 mV before, since its short first record had left the tail running into power-down, and 0.024, 0.053 and 0.068 mV at ss_cold, ss_hot and ff_hot (wake). func at tt now reads 0.068 mV against 0.278 mV in the last CI run, since its range-1 samples no longer carry the tail, and start at tt still gives ready at 2.51 us with no early sample (func, start, tt). The phase timing moved by under 10 ps, with p2r 0.06 ns behind p2 at ss_cold, and the drivers' power-down current is unchanged (phases, ss_cold and ff_hot). Holding C1b's bottom plate at vcm through p1 in range 1 would remove the state itself, but it needs a new phase in the drawn core.
 
 Summing-node switch too slow
    A 6 um plate switch gave a p2 time constant of 2.02 ns on C1 at ss_cold, against 2 ns (ron, ss_cold). The switch is now 8 um wide, giving 1.81 ns.
