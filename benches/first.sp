@@ -20,7 +20,8 @@ ren ens en 100
 vrange ranges 0 {(gain-1)*vdd}
 rrange ranges range 100
 
-* full scale of one sign before power-down and of the other after it
+* full scale of one sign before power-down and of the other after it, so that each run holds both signs
+.param sign = 1
 .param fullscale={0.6/gain}
 vd vd 0 pwl(0 {fullscale*sign} 50u {fullscale*sign} 50.001u {-fullscale*sign})
 bsigp sigp 0 v=0.9+v(vd)/2

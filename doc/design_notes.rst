@@ -173,7 +173,7 @@ Range-2 phase gaps without a row
    The phases bench printed the lead of p1e over p1r, the gap from p1r to p2 and the gap from p2 to p1e, and no row bound them, although p1r and p1e switch only C1b and the top plates. Rows early_phase_lead_range2 (at least 1 ns), non_overlap_range2 and non_overlap_fall_early (at least 2 ns) now hold them at every corner. A copy of sh_phases with the p1r pull-down cut to 0.42/0.5 um met every old row at tt and missed non_overlap_range2 with 0.21 ns (phases at tt).
 
 Settled value taken inside a tail
-   first and wake took their settled value 8 and 6 periods after ready, where a third to a half of C1b's start-up tail remained (Start-up tail of the idle C1b), and first ran range 1 only. first read 0.82 mV at tt for a positive input and 0.68 mV for a negative one (first, tt, range 1, the bench before the change), where the same circuit is 1.16 mV off (first, tt, gain 1). Each record now ends at least 20 periods after ready, and its last sample is the settled value. A record fails (err_mv of 1000 mV) if its last six held samples spread by more than 0.1 mV, which the rows first_settled and wake_settled also bound as drift_mv, if fewer than 20 periods separate ready from the settled sample, or if ready marks nothing. first runs both ranges through gain, and each run costs about 3 minutes at tt against about 2 before. tests/test_records.py runs the decks' measures on made-up waveforms.
+   first and wake took their settled value 8 and 6 periods after ready, where a third to a half of C1b's start-up tail remained (Start-up tail of the idle C1b), and first ran range 1 only. first read 0.82 mV at tt for a positive input and 0.68 mV for a negative one (first, tt, range 1, the bench before the change), where the same circuit is 1.16 mV off (first, tt, gain 1). Each record now ends at least 20 periods after ready, and its last sample is the settled value. A record fails (err_mv of 1000 mV) if its last six held samples spread by more than 0.1 mV, which the rows first_settled and wake_settled also bound as drift_mv, if fewer than 20 periods separate ready from the settled sample, or if ready marks nothing. first runs both ranges through gain, and each run costs about 3 minutes at tt against about 2 before. To keep the sign-off within its time, first no longer sweeps the sign: each run puts a positive full-scale input into the cold record and a negative one into the record after power-down, which was the worse case of each record at tt (0.383 against 0.188 mV cold, 0.156 against 0.087 mV after power-down, first at tt in range 1 with p2r in reset). tests/test_records.py runs the decks' measures on made-up waveforms.
 
 Real-number model
 -----------------
