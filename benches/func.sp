@@ -50,7 +50,7 @@ rinn sign inn 1k
 .option klu
 
 .control
-save v(clk) v(vd) v(outp) v(outn) v(range) v(ready)
+save v(clk) v(vd) v(outp) v(outn) v(range) v(ready) v(vcm)
 tran 1n 12.6u 0 5n
 let vclk = v(clk)
 let vin = v(vd)
@@ -62,5 +62,29 @@ wrdata wave.dat vclk vin vout vrange
 meas tran ready_at when v(ready)=0.9 rise=1
 let ready_us = ready_at*1e6
 echo "ready_us = $&ready_us"
+
+* output common mode of every held sample that ready marks, read 5 ns after each falling clock edge
+* a record in which ready marks nothing fails the row
+let vcmout = (v(outp) + v(outn))/2 - v(vcm)
+let worst = 0
+let marked = 0
+let tread = 0.505e-6
+repeat 25
+  meas tran flag find v(ready) at=$&tread
+  if flag > 0.9
+    meas tran cm find vcmout at=$&tread
+    if abs(cm) > worst
+      let worst = abs(cm)
+    end
+    let marked = marked + 1
+  end
+  let tread = tread + 0.5e-6
+end
+let cm_mv = worst*1000
+if marked = 0
+  let cm_mv = 1000
+end
+echo "cm_mv = $&cm_mv"
+echo "cm_marked = $&marked"
 .endc
 .end
