@@ -84,6 +84,12 @@ Slow cascode gate after power-down
 First sample after a cold enable
    After a long power-down the hold caps of vbp and vbn leak towards vss, and the operating point with enable low put them at 4 mV and 0 V. The replica behind pok sees vbp only from above, so reset was released at 1.5 us with vbp 61 mV and vbn 40 mV low. The output common mode moves about 16 mV for each mV of vbp, and it stood at 1.23 V 200 ns into the first sample that ready marked. That sample was 16.1 mV off its settled value for a full-scale input (first, ss_hot, schematic). A second replica without a cascode now holds pok until vbp is within about 25 mV of its final value from below. Reset is then released with vbp 1.4 mV low, and the worst marked sample is 0.105 mV off at ss_hot and 0.158 mV at ss_cold on the schematic (first, every corner, both signs), and 0.207 mV at ss_hot on the extracted core. After 100 us of power-down the lines are held, and ready still comes 1.99 us after enable (wake). After a cold enable the first marked sample now comes 3.3 us after enable at ss_hot, against 1.8 us before. vbn is not watched. It is the slower line at ss_cold, 3.2 mV low at the release, which costs nothing at any corner.
 
+Output common mode away from vcm
+   The OTA sinks and vbcm were both mirrored from bp0, and xn0 has no cascode. Its drain moves from 0.46 V at ss_cold to 0.81 V at ff_hot while the iref diode sits near 0.37 V, so the control devices carried 11.6 to 23.9 uA a side over the corners instead of the 17 uA that vbcm was trimmed for. The switched-capacitor CMFB settles the outputs at vcm plus the difference between the control gate that the OTA needs and vbcm. The held output common mode was off vcm by 8.9, 77.2, 14.2 and 64.7 mV at tt, ss_cold, ss_hot and ff_hot and by 145.8 mV at fs_cold (func, cm_mv, before the change). vbcm now comes from a replica of half an OTA side in its drawn units and resistor segments, in which the sources and the fixed sinks leave the control unit the current that the OTA's control devices need. The sink line is fed with 6/5 of iref from a cascoded copy of the iref diode, which leaves 13 to 15 uA a side for the control devices at every corner. With 17 uA the common mode still drifted to 26.8 mV at fs_cold, where the higher vcmfb weakens the CMFB's NMOS refresh switches. A replica on the held lines cost 26.9 mV at ff_hot after a cold enable (func), because the CMFB stores vbcm when reset ends, while vbp may still be 25 mV low. The replica therefore hangs on the diode lines bpi and bn. The output common mode is now within 7.6, 4.8, 6.1 and 8.6 mV of vcm at tt, ss_cold, ss_hot and ff_hot, and within 9.3 mV at every crossing, 3.8 mV at fs_cold (func, cm_mv). The replica adds 66 uA, and the sinks keep 0.11 V across their channel at ss_cold against a vdsat of 0.09 V.
+
+Sink line not watched by power good
+   vbn returns through the lvt switch xin alone. At 1 um wide xin had a time constant near 0.8 us on the hold cap at ss_cold, and vbn was 3.2 mV low at the release of reset. Fed from the new mirror, vbn was 47 mV low at pok after a cold enable in a transient of sh_bias, sh_ota and sh_cmfb alone at ss_cold. xin is now 4 um wide, and pok also waits for a comparator that sets a device on vbn against 0.9 times the same device on the diode line bn. It lets pok through once vbn is within 6 to 19 mV of bn. A first comparator of 2 x 4 um devices at 5 to 8 uA left the droop deck's transient operating point without a solution at ff_hot (bias_droop), and the 0.42 um devices at 1 to 2 uA converge. The wider switch leaks more in power-down, and vbn droops by 0.76 mV over 100 us at ff_hot, against 0.27 mV recorded for the 1 um switch, and steps down by 140 mV at the entry of power-down, which reverses at wake-up to within 2 mV (bias_droop). On the previous circuit the droop deck stopped at the release of reset with a time step too small, at tt and ff_hot.
+
 Benches
 -------
 
