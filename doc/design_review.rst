@@ -138,3 +138,78 @@ The first cut was reviewed on its simulated waveforms before the core was drawn.
      - breaks settling
      - Each MIM unit's metal4 bottom-plate strap faced the next unit's top plate across a 2.9 um gap, and the outp riser ran under xn's own metal5 line at the top edge. Grounded metal4 shields now fill the column gaps, and each output rises in a gap of its own, midway between the summing lines. C2 and C3 now differ by 0.04 fF in range 2 and 0.07 fF in range 1, a memory of 0.02 to 0.04 mV after a 1.2 V step, by charge conservation over every capacitance of the extracted netlist.
      - settle on the extracted core: 0.62 mV at worst, at ss_hot in range 2, and 1.14 mV for the worst of 40 fixed-seed samples of settling_mismatch; the core alone, row core_settling, 0.59 mV at worst (CI of be12da6)
+
+Findings of the review of the landed IP
+---------------------------------------
+
+A review of the landed IP, made once every row of the specification was met, found faults that the rows did not see. The table gives each with its fix and the run or test that covers it. Figures name the ``signoff sim`` run (bench and corner) or the test that made them, and the README's table of results holds the figures of the run of record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The OTA sinks and vbcm hung on an uncascoded mirror whose drain moved from 0.46 to 0.81 V over the corners, so the control devices carried 11.6 to 23.9 uA a side, and the held output common mode stood 64.7 mV above vcm at ff_hot and 145.8 mV at fs_cold against a datasheet that promised vcm.
+     - breaks the ADC interface
+     - vbcm from a replica of half an OTA side in its drawn units on the live bias lines, sinks fed from a cascoded copy of the iref diode (design notes, "Output common mode away from vcm")
+     - row output_cm (func.cm_mv, at most 25 mV) at every corner; before and after: 77.2 to 4.8 mV at ss_cold, 64.7 to 8.6 mV at ff_hot, 145.8 to 3.8 mV at fs_cold, at most 9.3 mV over the seven crossings (func, cm_mv)
+   * - 2
+     - The CMFB's refresh switches xs1, xs2, xs7 and xs8 were standard NMOS below threshold at the cold corners (0.5 MOhm at ss_cold, 1.7 MOhm at fs_cold), and start-up took 8.0 of 10 us at fs_cold.
+     - costs start-up margin
+     - lvt transmission gates, drawn in the core with their PMOS halves (design notes, "Refresh switches below threshold at the cold corners")
+     - start at fs_cold: 8.0 to 2.5 us; ``signoff run signoff/core.toml``: DRC, LVS, extraction, core_settling and the layout fault; doc/crossings.rst
+   * - 3
+     - In range 1 the first sample that ready marked after a cold enable was 1.16 mV off its settled value at tt, and the error faded by 0.88 a period. The idle C1b floats on alternate plates in range 1 and kept the charge of the operating point with enable low.
+     - costs first-sample margin
+     - p2r runs in reset too, so that reset sets C1b's charge (design notes, "Start-up tail of the idle C1b"). About 0.38 mV of the tail remains at tt, because vcmx is still low in the reset's p2
+     - row first_sample in both ranges against a settled value at least 20 periods after ready: 1.158 to 0.383 mV at tt and 1.110 to 0.460 mV at ss_cold in range 1 (first); function at tt 0.278 to 0.068 mV (func)
+   * - 4
+     - pok waited for vbp only, and vbn came back through a 1 um switch with a time constant near 0.8 us at ss_cold.
+     - costs margin
+     - xin 4 um wide, and pok also waits until vbn is near the diode line bn (design notes, "Sink line not watched by power good")
+     - wake_ready 1.99 us at tt and ss_cold (wake); droop of vbn 0.76 mV over 100 us at ff_hot (bias_droop)
+   * - 5
+     - The noise bench added kT/C for a fixed 2 pF, while ff_hot simulates each capacitor at 1.758 pF.
+     - understates noise
+     - the capacitance of an array unit read at the corner (design notes, "kT/C at a fixed capacitance")
+     - row noise at ff_hot: 235.5 to 238.3 uVrms (noise); noise at the crossings in doc/crossings.rst
+   * - 6
+     - first and wake took their settled value 8 and 6 periods after ready, inside the tail of finding 3, and first ran range 1 only.
+     - passes a wrong circuit
+     - settled value at least 20 periods after ready, a run fails where its last six samples spread by more than 0.1 mV, first in both ranges
+     - on the circuit before finding 3's fix the old bench read 0.82 mV at tt and the new one 1.16 mV (first); rows first_settled and wake_settled; tests/test_records.py
+   * - 7
+     - meas/settle.py never compared the output step with the input step, and passed an output that moved a hundredth of its input step with 0.009 mV.
+     - passes a wrong circuit
+     - a run fails where the output step is more than 5% from the range's gain times the input step
+     - tests/test_meas.py on tests/cases/settle_tiny.dat, settle_inverted.dat and settle_range_wrong.dat, each passed by the old script
+   * - 8
+     - meas/overrange.py counted the recovery against the end of the record, so an output left 5 mV off after the over-range sample recovered in one sample.
+     - passes a wrong circuit
+     - reference is the mid-scale output before the over-range samples, and the end of the record must agree with it within 1.2 mV
+     - tests/test_overrange.py on tests/cases/overrange_offset.dat, passed by the old script
+   * - 9
+     - benches/active.sp printed the supply current whatever the stage did, and a stage whose bias never starts passed with 192 uA.
+     - passes a wrong circuit
+     - the current counts only with ready high and the output moving at least 0.55 V peak to peak through the window
+     - a copy of the active deck at tt with the reference off: 192 uA printed by the old deck, no figure from the new one
+   * - 10
+     - The phases bench printed the range-2 gaps (p1e to p1r, p1r to p2, p2 to p1e) and no row bound them. A p1r that does not fall well after p1e undoes bottom-plate sampling in range 2 only, where neither the tone nor the line fit sees it.
+     - passes a wrong circuit
+     - rows early_phase_lead_range2 (at least 1 ns), non_overlap_range2 and non_overlap_fall_early (at least 2 ns) at every corner
+     - a copy of sh_phases with a weak p1r pull-down met every old row at tt and missed non_overlap_range2 with 0.21 ns (phases)
+   * - 11
+     - The loop-gain bench read the phase margin as 180 degrees plus the phase at crossover, which passes a loop of the wrong sign.
+     - passes a wrong circuit
+     - the bench fails unless each loop's phase at 10 kHz lies between -135 and +45 degrees
+     - the loop-gain deck with the OTA's gates crossed printed 271.6 degrees of margin (stb at tt, gain 2) and reads +96 degrees at 10 kHz; tests/test_stb.py
+   * - 12
+     - The model's fit had no test of its own.
+     - hides a wrong model
+     - none needed in the fit
+     - tests/test_model_fit.py: a synthetic fit record from known parameters with unequal memory terms, in both orders of the ranges, recovers every parameter, and a record with a missing sample fails
