@@ -25,12 +25,12 @@ Each block's shortest bench was run once at the crossings of the specification's
    * - fs_hot
      - fs, 1.71 V, 85 C
 
-Items not met or not run: 0.
+Commit: 900c73e. Items not met or not run: 1.
 
 stb (sh_ota, sh_cmfb)
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim benches/crossings.toml stb --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/stb`` exited with an unrecorded code.
+``signoff sim benches/crossings.toml stb --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 3 --out build/crossings/stb`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -40,18 +40,18 @@ stb (sh_ota, sh_cmfb)
      - Figure
      - Status
    * - phase_margin
-     - ff_hot_rchigh gain=2
-     - 88.8453 deg (at least 60)
+     - fs_hot gain=2
+     - 88.644 deg (at least 60)
      - met on the schematic
    * - cm_phase_margin
      - ss_cold_rclow gain=2
-     - 89.8957 deg (at least 45)
+     - 89.8966 deg (at least 45)
      - met on the schematic
 
 start (sh_bias)
 ~~~~~~~~~~~~~~~
 
-``signoff sim benches/crossings.toml start --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/start`` exited with an unrecorded code.
+``signoff sim benches/crossings.toml start --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 3 --out build/crossings/start`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -61,8 +61,8 @@ start (sh_bias)
      - Figure
      - Status
    * - startup
-     - fs_cold
-     - 8.0055 us (at most 10)
+     - fs_hot
+     - 3.5055 us (at most 10)
      - met on the schematic
    * - ready_valid
      - ss_cold
@@ -72,7 +72,7 @@ start (sh_bias)
 phases (sh_phases)
 ~~~~~~~~~~~~~~~~~~
 
-``signoff sim benches/crossings.toml phases --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/phases`` exited with an unrecorded code.
+``signoff sim benches/crossings.toml phases --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 3 --out build/crossings/phases`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -83,29 +83,41 @@ phases (sh_phases)
      - Status
    * - hold_start
      - ff_hot_rchigh
-     - 4.7274 ns (at most 5)
+     - 4.7306 ns (at most 5)
      - met on the schematic
    * - hold_window
      - ff_hot_rchigh
-     - 7.552 ns (at least 6)
+     - 7.557 ns (at least 6)
      - met on the schematic
    * - non_overlap_fall
      - ff_hot_rchigh
-     - 6.902 ns (at least 2)
+     - 6.905 ns (at least 2)
+     - met on the schematic
+   * - non_overlap_fall_early
+     - ff_hot_rchigh
+     - 7.298 ns (at least 2)
      - met on the schematic
    * - non_overlap
      - ff_lowv_hot
-     - 2.2118 ns (at least 2)
+     - 2.2146 ns (at least 2)
+     - met on the schematic
+   * - non_overlap_range2
+     - ff_lowv_hot
+     - 2.1996 ns (at least 2)
      - met on the schematic
    * - early_phase_lead
      - fs_cold
-     - 1.1337 ns (at least 1)
+     - 1.1333 ns (at least 1)
+     - met on the schematic
+   * - early_phase_lead_range2
+     - fs_cold
+     - 1.1377 ns (at least 1)
      - met on the schematic
 
 func (sh_core, sh_seq)
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim benches/crossings.toml func --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/func`` exited with an unrecorded code.
+``signoff sim benches/crossings.toml func --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 3 --out build/crossings/func`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -114,27 +126,35 @@ func (sh_core, sh_seq)
      - Where
      - Figure
      - Status
-   * - gain_range1
-     - ss_cold
-     - 0.999634 (at least 0.99, at most 1.01)
+   * - output_cm
+     - ff_hot_rchigh
+     - 9.48675 mV (at most 25)
      - met on the schematic
    * - gain_range2
-     - ss_cold
-     - 1.99916 (at least 1.98, at most 2.02)
+     - sf_cold
+     - 2.000609 (at least 1.98, at most 2.02)
+     - met on the schematic
+   * - gain_range2_tt
+     - sf_cold
+     - 2.000609 (at least 1.98, at most 2.02)
+     - met on the schematic
+   * - gain_range1
+     - sf_hot
+     - 1.000156 (at least 0.99, at most 1.01)
      - met on the schematic
    * - function
-     - ss_cold_rclow
-     - 0.3157655 mV (at most 1.2)
+     - ss_cold
+     - 0.08364977 mV (at most 1.2)
      - met on the schematic
    * - function_tt
-     - ss_cold_rclow
-     - 0.3157655 mV (at most 1.2)
+     - ss_cold
+     - 0.08364977 mV (at most 1.2)
      - met on the schematic
 
 wake (sh_seq, sh_bias)
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim benches/crossings.toml wake --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/wake`` exited with an unrecorded code.
+``signoff sim benches/crossings.toml wake --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 3 --out build/crossings/wake`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -144,10 +164,35 @@ wake (sh_seq, sh_bias)
      - Figure
      - Status
    * - wake_error
-     - fs_cold
-     - 0.2392 mV (at most 1.2)
+     - ff_lowv_hot
+     - 0.0794 mV (at most 1.2)
      - met on the schematic
    * - wake_ready
      - ss_cold
-     - 1.9902 us (at most 3)
+     - 1.9906 us (at most 3)
      - met on the schematic
+   * - wake_settled
+     - ss_cold_rclow
+     - 0.0243 mV (at most 0.1)
+     - met on the schematic
+
+noise (sh_ota, sh_array)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim benches/crossings.toml noise --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 3 --out build/crossings/noise`` exited with 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Where
+     - Figure
+     - Status
+   * - noise
+     - ff_lowv_hot
+     - 239.09 uVrms (at most 250)
+     - met on the schematic
+   * - noise_stretch
+     - ff_lowv_hot
+     - 239.09 uVrms (at most 180)
+     - missed on the schematic

@@ -54,6 +54,12 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
+    # the commit that the benches run on, kept beside their logs for --reuse
+    record = out / "commit.txt"
+    if not args.reuse:
+        record.write_text(commit() + "\n")
+    simulated = record.read_text().strip() if record.exists() else "unrecorded"
+
     lines = []
     broken = 0
     for bench, blocks in BENCHES.items():
@@ -99,16 +105,17 @@ def main():
     described = {"ss_cold": "ss, 1.71 V, -20 C, res and cap high"}
     for corner in CORNERS:
         head += [f"   * - {corner}", f"     - {described[corner] if corner in described else describe(corner)}"]
-    head += ["", f"Commit: {commit()}. Items not met or not run: {broken}.", ""]
+    head += ["", f"Commit: {simulated}. Items not met or not run: {broken}.", ""]
     Path(args.doc).write_text("\n".join(head + lines).rstrip() + "\n")
     print(f"crossings: {broken} items not met or not run; table in {args.doc}")
     return 1 if broken else 0
 
 
 def commit():
-    """The checked-out commit, and whether the tree differed from it."""
+    """The checked-out commit, and whether the tree outside doc/ differed from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                            capture_output=True, text=True)
     if head.returncode != 0 or status.returncode != 0:
         return "unknown (git did not answer)"
     changed = " with uncommitted changes" if status.stdout.strip() else ""

@@ -30,7 +30,7 @@ The OTA is a folded cascode with a PMOS input pair, gain-boosted NMOS cascodes a
 |---|---|---|
 | vdd, vss | supply | 1.8 V nominal |
 | inp, inn | input | differential input, common mode at vcm |
-| outp, outn | output | differential output, common mode at vcm, for a SAR array of up to 1 pF per side |
+| outp, outn | output | differential output, common mode within 25 mV of vcm, for a SAR array of up to 1 pF per side |
 | vcm | input | 0.9 V common-mode reference, also the output level in reset |
 | iref | input | 10 uA reference current, sunk by the block; may be turned off in power-down |
 | clk | input | sample clock; sample phase while low, hold phase while high |
@@ -136,7 +136,7 @@ Minimum, typical (tt) and maximum over the four corners, and over both ranges an
 | memory_term_tt | ≤ 0.001 | 4.6e-05 | 4.6e-05 | 4.6e-05 |  | extracted core in the whole circuit | memory |
 | core_settling | ≤ 1.2 | 0.21449 | 0.21449 | 0.59285 | mV | extracted core alone | core_step |
 
-Offset is reported untrimmed, with a standard deviation of 2.69 mV over 20 fixed-seed mismatch samples at tt (ratio). ngspice draws each device's mismatch in netlist order, so a change anywhere in the netlist changes the draws. The same 20 seeds gave 2.72 mV with the default sparse solver in place of KLU (CI run of 1677362), 2.64 mV with every parallel unit of the core and of sh_bias as its own instance (CI run of 115fa15), 2.13 mV with the earlier synthesised sequencer (CI run of be12da6) and 2.77 mV with a routed one that held three delay cells (CI run of 5198fa3). The OTA alone, with its bias from ideal sources, gives 1.05 mV input-referred over 20 samples (`make offset`, recorded in doc/design_notes.rst). The capacitor matching in these samples follows the kit's combined MIM model, which draws 0.47% over the square root of the area in um2 for each cap_mim_m3_1 instance, so a 2 pF capacitor has a sigma of about 0.015%. The kit's older per-device model gives 2.8%, six times more, under which C3/C2 would leave about 1.5 mV of a full step in the next sample at one sigma.
+Offset is reported untrimmed, with a standard deviation of 2.69 mV over 20 fixed-seed mismatch samples at tt (ratio). ngspice draws each device's mismatch in netlist order, so a change anywhere in the netlist changes the draws, and a sigma from 20 samples has a standard error of about a sixth of its value. The OTA alone, with its bias from ideal sources, gives 1.05 mV input-referred over 20 samples (`make offset`, recorded in doc/design_notes.rst). The capacitor matching in these samples follows the kit's combined MIM model, which draws 0.47% over the square root of the area in um2 for each cap_mim_m3_1 instance, so a 2 pF capacitor has a sigma of about 0.015%. The kit's older per-device model gives 2.8%, six times more, under which C3/C2 would leave about 1.5 mV of a full step in the next sample at one sigma.
 
 Noise is an estimate from .noise of the frozen hold-phase and sample-phase networks plus the kT/C of each sampling phase, since ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
@@ -173,7 +173,7 @@ model/sh_model.sv computes each held sample from the stage equation with the gai
 
 The wake time is that of a cold enable, from en to pok. Over the held samples of the 64-point record the model agrees with the transistors within 0.26 mV rms (model_agreement). Run alone with C3/C2 of 0.5, 0.75 and 1.25, the pole of its step response matches 1 - C3/C2 within 1.5e-10 (model_pole). Long records on the model are in doc/model_records.rst.
 
-The model holds no distortion term and no start-up tail of the offset. In range 1 the offset approaches its settled value by a factor of about 0.87 per period after enable, from about 1 mV at the first valid sample, which the first-sample row includes and the model does not.
+The model holds no distortion term and no start-up tail of the offset. Reset sets the charge of C1b, which is idle in range 1, so the first samples after a cold enable carry only a residue of its start-up state, at most about 0.4 mV at the first marked sample in range 1 and fading by about 0.88 a period. The first-sample row includes it and the model does not.
 
 ## Plots
 
@@ -193,7 +193,7 @@ Model against the transistors over the 64-point record at the corner of the larg
 
 ![model](model.png)
 
-Layout of the core (270 by 362 um):
+Layout of the core (286 by 362 um):
 
 ![layout](sh_core_layout.png)
 
