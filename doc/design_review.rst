@@ -157,7 +157,7 @@ A review of the landed IP, made once every row of the specification was met, fou
      - The OTA sinks and vbcm hung on an uncascoded mirror whose drain moved from 0.46 to 0.81 V over the corners, so the control devices carried 11.6 to 23.9 uA a side, and the held output common mode stood 64.7 mV above vcm at ff_hot and 145.8 mV at fs_cold against a datasheet that promised vcm.
      - breaks the ADC interface
      - vbcm from a replica of half an OTA side in its drawn units on the live bias lines, sinks fed from a cascoded copy of the iref diode (design notes, "Output common mode away from vcm")
-     - row output_cm (func.cm_mv, at most 25 mV) at every corner; before and after: 77.2 to 4.8 mV at ss_cold, 64.7 to 8.6 mV at ff_hot, 145.8 to 3.8 mV at fs_cold, at most 9.3 mV over the seven crossings (func, cm_mv)
+     - row output_cm (func.cm_mv, at most 25 mV) at every corner; before and after: 77.2 to 4.8 mV at ss_cold, 64.7 to 8.6 mV at ff_hot, 145.8 to 3.8 mV at fs_cold, at most 9.3 mV over the seven crossings (func, cm_mv); 6.1 to 8.9 mV over the four corners in the README's run of record
    * - 2
      - The CMFB's refresh switches xs1, xs2, xs7 and xs8 were standard NMOS below threshold at the cold corners (0.5 MOhm at ss_cold, 1.7 MOhm at fs_cold), and start-up took 8.0 of 10 us at fs_cold.
      - costs start-up margin
@@ -167,7 +167,7 @@ A review of the landed IP, made once every row of the specification was met, fou
      - In range 1 the first sample that ready marked after a cold enable was 1.16 mV off its settled value at tt, and the error faded by 0.88 a period. The idle C1b floats on alternate plates in range 1 and kept the charge of the operating point with enable low.
      - costs first-sample margin
      - p2r runs in reset too, so that reset sets C1b's charge (design notes, "Start-up tail of the idle C1b"). About 0.38 mV of the tail remains at tt, because vcmx is still low in the reset's p2
-     - row first_sample in both ranges against a settled value at least 20 periods after ready: 1.158 to 0.383 mV at tt and 1.110 to 0.460 mV at ss_cold in range 1 (first); function at tt 0.278 to 0.068 mV (func)
+     - row first_sample in both ranges against a settled value at least 20 periods after ready: 1.158 to 0.383 mV at tt and 1.110 to 0.460 mV at ss_cold in range 1 (first), and at most 0.374 mV over both ranges and the four corners in the README's run of record; function at tt 0.278 to 0.068 mV (func)
    * - 4
      - pok waited for vbp only, and vbn came back through a 1 um switch with a time constant near 0.8 us at ss_cold.
      - costs margin
@@ -177,7 +177,7 @@ A review of the landed IP, made once every row of the specification was met, fou
      - The noise bench added kT/C for a fixed 2 pF, while ff_hot simulates each capacitor at 1.758 pF.
      - understates noise
      - the capacitance of an array unit read at the corner (design notes, "kT/C at a fixed capacitance")
-     - row noise at ff_hot: 235.5 to 238.3 uVrms (noise); noise at the crossings in doc/crossings.rst
+     - row noise at ff_hot: 235.5 to 238.3 uVrms (noise), 238.5 uVrms in the README's run of record; noise at the crossings in doc/crossings.rst
    * - 6
      - first and wake took their settled value 8 and 6 periods after ready, inside the tail of finding 3, and first ran range 1 only.
      - passes a wrong circuit

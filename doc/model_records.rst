@@ -1,7 +1,7 @@
 Long records on the model
 =========================
 
-Made by ``make model-records`` from the model parameters that the CI run of 1f56170 fitted at each corner.
+Made by ``make model-records`` from the model parameters that CI run of 23cca7c fitted at each corner.
 Each record is a 1024-point coherent spectrum of the held samples, tone in bin 461 of 2 MS/s at 0.55 V peak in range 1 and 0.275 V in range 2 (1.1 Vppd at the output).
 The model holds no distortion term, so its spectrum shows the seeded noise, and with the noise off what remains lies 100 dB or more below the tone.
 
@@ -17,9 +17,9 @@ The model holds no distortion term, so its spectrum shows the seeded noise, and 
    * - tt
      - 1
      - off
-     - 142.7
-     - -142.7
-     - 142.7
+     - 143.0
+     - -143.0
+     - 143.0
    * - tt
      - 1
      - on
@@ -29,9 +29,9 @@ The model holds no distortion term, so its spectrum shows the seeded noise, and 
    * - tt
      - 2
      - off
+     - 115.1
+     - -115.0
      - 115.0
-     - -114.9
-     - 114.9
    * - tt
      - 2
      - on
@@ -41,72 +41,72 @@ The model holds no distortion term, so its spectrum shows the seeded noise, and 
    * - ss_cold
      - 1
      - off
-     - 109.7
-     - -109.6
-     - 109.6
+     - 121.9
+     - -121.8
+     - 121.8
    * - ss_cold
      - 1
      - on
-     - 85.4
+     - 85.5
      - -86.1
-     - 67.0
+     - 67.1
    * - ss_cold
      - 2
      - off
-     - 110.5
-     - -110.4
-     - 110.4
+     - 116.6
+     - -116.5
+     - 116.5
    * - ss_cold
      - 2
      - on
-     - 79.4
-     - -80.0
+     - 79.5
+     - -80.1
      - 61.0
    * - ss_hot
      - 1
      - off
-     - 119.2
-     - -119.1
-     - 119.1
+     - 117.7
+     - -117.6
+     - 117.6
    * - ss_hot
      - 1
      - on
-     - 83.8
-     - -84.5
-     - 65.4
+     - 84.0
+     - -84.6
+     - 65.5
    * - ss_hot
      - 2
      - off
-     - 100.6
-     - -100.5
-     - 100.5
+     - 98.2
+     - -98.2
+     - 98.2
    * - ss_hot
      - 2
      - on
-     - 77.8
-     - -78.4
-     - 59.4
+     - 77.9
+     - -78.5
+     - 59.5
    * - ff_hot
      - 1
      - off
-     - 141.0
-     - -140.9
-     - 140.9
+     - 140.1
+     - -140.0
+     - 140.0
    * - ff_hot
      - 1
      - on
-     - 83.0
-     - -83.6
-     - 64.5
+     - 82.8
+     - -83.5
+     - 64.4
    * - ff_hot
      - 2
      - off
-     - 114.3
-     - -114.2
-     - 114.2
+     - 113.2
+     - -113.1
+     - 113.1
    * - ff_hot
      - 2
      - on
-     - 76.9
-     - -77.6
-     - 58.5
+     - 76.8
+     - -77.5
+     - 58.4

@@ -20,48 +20,54 @@ With C3 equal to C2 it is a delay of one period with gain C1/C2. The output move
 
 ## Results
 
-Every figure below comes from `make test` run by .ci/run in a fresh clone of commit 1f56170 (build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv of that run), typed out by scripts/results_table.py. In that run both configurations gave SIGNOFF PASS, with every row met and every planted fault caught. The commits after it change the documents and the plots, and read signoff's corner variables in one function shared by the model and memory benches; the CI run of 50d4e44 gave the same figures for every row, SIGNOFF PASS on both configurations, in 1445 s. Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only, with each group of parallel units merged into one instance; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The model rows come from the real-number model fitted at each corner, the logic rows from Icarus and the flow rows from the routed sequencer. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three. doc/datasheet.md gives the same figures as minimum, typical and maximum.
+Every figure below comes from `make test` run by .ci/run in a fresh clone of commit 23cca7c, in which both configurations gave SIGNOFF PASS with every row met and every planted fault caught, typed out by scripts/results_table.py from that run's build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv. Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only, with each group of parallel units merged into one instance; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The model rows come from the real-number model fitted at each corner, the logic rows from Icarus and the flow rows from the routed sequencer. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three. doc/datasheet.md gives the same figures as minimum, typical and maximum.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≤ 1.2 | mV | 0.2782 |  |  |  | func |
-| function | ≤ 1.2 | mV | 0.2782 | 0.2248 | 0.01701 | 0.05529 | func |
-| settling | ≤ 1.2 | mV | 0.2394 | 0.4961 | 0.627 | 0.2343 | settle |
-| sfdr | ≥ 60 | dBc | 71.27 | 68.41 | 73.6 | 89.68 | sfdr |
-| sfdr_stretch | ≥ 66 (stretch) | dBc | 71.27 | 68.41 | 73.6 | 89.68 | sfdr |
-| gain_ratio | ≥ 1.99 and ≤ 2.01 |  | 2 to 2.001 (20 samples) |  |  |  | ratio |
-| offset | reported (stretch) | mV | σ 2.688 (20 samples) |  |  |  | ratio |
+| function_tt | ≤ 1.2 | mV | 0.06806 |  |  |  | func |
+| function | ≤ 1.2 | mV | 0.06806 | 0.08365 | 0.01538 | 0.02617 | func |
+| settling | ≤ 1.2 | mV | 0.1963 | 0.228 | 0.6285 | 0.2517 | settle |
+| sfdr | ≥ 60 | dBc | 75.49 | 67.87 | 73.61 | 88.07 | sfdr |
+| sfdr_stretch | ≥ 66 (stretch) | dBc | 75.49 | 67.87 | 73.61 | 88.07 | sfdr |
+| gain_ratio | ≥ 1.99 and ≤ 2.01 |  | 2 to 2 (20 samples) |  |  |  | ratio |
+| offset | reported (stretch) | mV | σ 2.228 (20 samples) |  |  |  | ratio |
 | wake_ready | ≤ 3 | us | 1.99 | 1.991 | 1.99 | 1.99 | wake |
-| wake_error | ≤ 1.2 | mV | 0.2374 | 0.2241 | 0.0153 | 0.0374 | wake |
-| pd_current | ≤ 1 | uA | 0.01964 | 0.01697 | 0.01691 | 0.05822 | pd |
-| active_current | ≤ 700 | uA | 422.3 |  |  |  | active |
-| noise | ≤ 250 | uVrms | 201.6 | 176.8 | 212.6 | 235.5 | noise |
-| noise_stretch | ≤ 180 (stretch) | uVrms | 201.6 | 176.8 | 212.6 | 235.5 | noise |
-| phase_margin | ≥ 60 | deg | 91.57 | 94.48 | 92.93 | 88.68 | stb |
-| cm_phase_margin | ≥ 45 | deg | 90.2 | 90.27 | 90.23 | 90.24 | stb |
-| startup | ≤ 10 | us | 2.506 | 2.506 | 3.506 | 4.005 | start |
-| model_agreement | ≤ 1.5 | mVrms | 0.2179 | 0.2527 | 0.0974 | 0.0754 | model |
+| wake_error | ≤ 1.2 | mV | 0.0521 | 0.0284 | 0.0486 | 0.0788 | wake |
+| pd_current | ≤ 1 | uA | 0.01916 | 0.01647 | 0.01691 | 0.06024 | pd |
+| active_current | ≤ 700 | uA | 493.7 |  |  |  | active |
+| noise | ≤ 250 | uVrms | 201.5 | 176 | 209.8 | 238.5 | noise |
+| noise_stretch | ≤ 180 (stretch) | uVrms | 201.5 | 176 | 209.8 | 238.5 | noise |
+| phase_margin | ≥ 60 | deg | 91.5 | 94.53 | 92.83 | 88.71 | stb |
+| cm_phase_margin | ≥ 45 | deg | 90.26 | 90.09 | 90.27 | 90.19 | stb |
+| startup | ≤ 10 | us | 3.006 | 2.506 | 3.006 | 3.006 | start |
+| model_agreement | ≤ 1.5 | mVrms | 0.091 | 0.1811 | 0.0956 | 0.0513 | model |
 | model_pole | ≤ 0.005 |  | 1.46e-10 |  |  |  | modelpole |
 | logic_bench | ≤ 0 |  | 0 |  |  |  | logic |
 | logic_reset | ≤ 0 |  | 0 |  |  |  | logic |
 | flow_violations | ≤ 0 |  | 0 |  |  |  | flow |
 | flow_setup_slack | ≥ 0 | ns | 9.204 |  |  |  | flow |
 | flow_hold_slack | ≥ 0 | ns | 0.2055 |  |  |  | flow |
-| gain_range1 | ≥ 0.99 and ≤ 1.01 |  | 1.00003 | 0.999635 | 1.00001 | 1.00006 | func |
-| gain_range2 | ≥ 1.98 and ≤ 2.02 |  | 2.00016 | 1.99916 | 1.99982 | 2.00002 | func |
-| gain_range2_tt | ≥ 1.98 and ≤ 2.02 |  | 2.00016 |  |  |  | func |
-| settling_mismatch | ≤ 1.2 | mV |  |  | 0.1947 to 0.8933 (20 samples) |  | settle |
-| hold_window | ≥ 6 | ns | 9.104 | 12.27 | 12.65 | 7.488 | phases |
-| hold_start | ≤ 5 | ns | 3.908 | 4.7 | 4.547 | 3.716 | phases |
-| non_overlap | ≥ 2 | ns | 2.42 | 3 | 2.779 | 2.365 | phases |
-| non_overlap_fall | ≥ 2 | ns | 8.314 | 11.3 | 11.72 | 6.838 | phases |
-| early_phase_lead | ≥ 1 | ns | 1.209 | 1.368 | 1.426 | 1.13 | phases |
+| gain_range1 | ≥ 0.99 and ≤ 1.01 |  | 1.00011 | 1.00001 | 1.00002 | 1.00011 | func |
+| gain_range2 | ≥ 1.98 and ≤ 2.02 |  | 2.00015 | 2.00011 | 1.99984 | 2.00008 | func |
+| gain_range2_tt | ≥ 1.98 and ≤ 2.02 |  | 2.00015 |  |  |  | func |
+| output_cm | ≤ 25 | mV | 8.504 | 8.409 | 6.123 | 8.85 | func |
+| settling_mismatch | ≤ 1.2 | mV |  |  | 0.2535 to 0.999 (20 samples) |  | settle |
+| hold_window | ≥ 6 | ns | 9.104 | 12.28 | 12.65 | 7.492 | phases |
+| hold_start | ≤ 5 | ns | 3.912 | 4.707 | 4.552 | 3.72 | phases |
+| non_overlap | ≥ 2 | ns | 2.423 | 3.006 | 2.783 | 2.367 | phases |
+| non_overlap_fall | ≥ 2 | ns | 8.312 | 11.31 | 11.72 | 6.84 | phases |
+| early_phase_lead | ≥ 1 | ns | 1.208 | 1.368 | 1.426 | 1.13 | phases |
+| early_phase_lead_range2 | ≥ 1 | ns | 1.218 | 1.372 | 1.444 | 1.144 | phases |
+| non_overlap_range2 | ≥ 2 | ns | 2.414 | 3.002 | 2.764 | 2.353 | phases |
+| non_overlap_fall_early | ≥ 2 | ns | 8.823 | 12.02 | 12.31 | 7.232 | phases |
 | ready_valid | ≤ 0 |  | 0 | 0 | 0 | 0 | start |
-| first_sample | ≤ 1.2 | mV | 0.8195 | 0.7772 | 0.1001 | 0.2003 | first |
+| first_sample | ≤ 1.2 | mV | 0.3705 | 0.3736 | 0.2487 | 0.2455 | first |
+| first_settled | ≤ 0.1 | mV | 0.0195 | 0.0157 | 0.0052 | 0.0064 | first |
+| wake_settled | ≤ 0.1 | mV | 0.0051 | 0.0123 | 0.0047 | 0.0059 | wake |
 | overrange_recovery | ≤ 2 |  | 1 | 1 | 1 | 1 | overrange |
-| memory_term | ≤ 0.001 |  | 4.1e-05 | 0.000149 | 3.9e-05 | 3.4e-05 | model |
+| memory_term | ≤ 0.001 |  | 4e-05 | 3.2e-05 | 3.6e-05 | 8e-06 | model |
 | memory_term_tt | ≤ 0.001 |  | 4.6e-05 |  |  |  | memory |
-| core_settling | ≤ 1.2 | mV | 0.2145 | 0.4881 | 0.5929 | 0.2858 | core_step |
+| core_settling | ≤ 1.2 | mV | 0.2082 | 0.2232 | 0.5937 | 0.2755 | core_step |
 
 ## Use
 
@@ -70,32 +76,33 @@ Two commands serve most work. The first simulates the whole circuit at the typic
     make main
     make test
 
-The project needs ngspice, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Icarus Verilog, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. `make test` runs `signoff run` on both configurations: signoff/samplehold.toml holds every row of the specification on the whole circuit, and signoff/core.toml holds the drawn core to DRC in Magic and KLayout, LVS, extraction and a row of its own. The test command took 1547 s (26 minutes) on 8 cores in the CI run of 1f56170, against the aim of 30 minutes: 1347 s for the rows of signoff/samplehold.toml, 76 s for its planted faults, and the rest for the builds, pytest and signoff/core.toml. The table gives the minutes of each bench in that run, written by scripts/bench_times.py from the times of each run's files: for a deck, from the deck to its ngspice log, added up over the runs. The machine was fully loaded throughout, and the model bench runs its three decks side by side, so its minutes overstate its share of the cores. The transient decks set `.option klu`, which ran them about a fifth faster than ngspice's default solver, with every figure at the corners within 10 uV (one mismatch sample of the ratio bench moved more, see the design notes), and the noise, loop-gain and operating-point decks keep the default, since KLU breaks .noise. doc/design_notes.rst ("Sign-off run three times its aim" and "Sparse solver of the transients") tells how the time came down from 5770 s.
+The project needs ngspice, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Icarus Verilog, Python 3 with numpy, scipy and pytest, the SKY130 PDK under $PDK_ROOT, and the sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending. `make test` runs `signoff run` on both configurations: signoff/samplehold.toml holds every row of the specification on the whole circuit, and signoff/core.toml holds the drawn core to DRC in Magic and KLayout, LVS, extraction and a row of its own. The test command took 1427 s (24 minutes) on 8 cores in the run of record, against the aim of 30 minutes: 1238 s for the rows of signoff/samplehold.toml, 76 s for its planted faults, and the rest for the builds, pytest and signoff/core.toml. The table gives the minutes of each bench in that run, written by scripts/bench_times.py from the times of each run's files: for a deck, from the deck to its ngspice log, added up over the runs. The machine was fully loaded throughout, and the model bench runs its three decks side by side, so its minutes overstate its share of the cores. The transient decks set `.option klu`, and the noise, loop-gain and operating-point decks keep ngspice's default solver, since KLU breaks .noise (doc/design_notes.rst, "Sparse solver of the transients").
 
 | bench | runs | process minutes | longest run, minutes |
 |---|---|---|---|
-| model | 4 | 57.2 | 8.0 |
-| settle | 28 | 39.3 | 2.4 |
-| first | 8 | 20.5 | 3.1 |
-| ratio | 20 | 19.5 | 1.2 |
-| sfdr | 4 | 15.1 | 4.1 |
-| wake | 4 | 11.7 | 3.4 |
-| start | 4 | 11.6 | 3.4 |
-| overrange | 8 | 7.8 | 1.2 |
-| func | 4 | 6.3 | 1.7 |
+| model | 4 | 48.0 | 6.4 |
+| settle | 28 | 29.7 | 1.7 |
+| first | 8 | 27.7 | 3.7 |
+| ratio | 20 | 17.6 | 1.1 |
+| sfdr | 4 | 15.2 | 4.0 |
+| wake | 4 | 12.0 | 3.2 |
+| start | 4 | 9.3 | 2.5 |
+| overrange | 8 | 7.6 | 1.1 |
+| func | 4 | 4.4 | 1.2 |
 | phases | 4 | 2.9 | 0.8 |
-| pd | 4 | 2.9 | 0.9 |
 | fault range_phases_crossed | 3 | 2.5 | 1.3 |
-| fault sample_phases_swapped | 3 | 2.2 | 1.1 |
-| fault ready_one_period_early | 2 | 2.1 | 1.0 |
-| flow | 1 | 1.8 | 1.8 |
+| pd | 4 | 2.3 | 0.7 |
+| fault ready_one_period_early | 2 | 2.1 | 1.1 |
+| fault sample_phases_swapped | 3 | 1.9 | 1.0 |
+| flow | 1 | 1.7 | 1.7 |
 | logic | 1 | 1.5 | 1.5 |
-| active | 1 | 1.1 | 1.1 |
 | memory | 1 | 1.0 | 1.0 |
-| stb | 8 | 0.5 | 0.1 |
-| noise | 4 | 0.2 | 0.1 |
-| modelpole | 1 | 0.1 | 0.1 |
-| total | 118 | 208.1 | |
+| active | 1 | 0.9 | 0.9 |
+| stb | 8 | 0.6 | 0.1 |
+| noise | 4 | 0.4 | 0.1 |
+| cells/sh_core | 1 | 0.1 | 0.1 |
+| modelpole | 1 | 0.0 | 0.0 |
+| total | 118 | 189.5 | |
 
 `make main` builds the routed sequencer, the layout and the merged extraction of the core where they are missing, so it runs in a fresh clone, and prints the func rows at tt. `make layout` draws the core into build/layout/sh_core.gds from layout/sh_core.tcl, `make extracted` writes its merged extraction (section "Layout of the core"), and `make layout-png` redraws doc/sh_core_layout.png from the layout. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst.
 
@@ -106,11 +113,11 @@ Four further targets record design checks that no row of the specification cover
 | cell | file | contents |
 |---|---|---|
 | sh_ota | circuits/sh_ota.spice | folded-cascode OTA, pfet_01v8_lvt input pair in its own n-well, resistor-degenerated NMOS sinks, gain-boosted NMOS cascodes with band-limited boosters, tail kill device; written as the transistor units and resistor segments that are drawn |
-| sh_cmfb | circuits/sh_cmfb.spice | switched-capacitor common-mode feedback |
-| sh_bias | circuits/sh_bias.spice | mirrors from iref, replicas built from the OTA's own units and resistor segments, vcmx, hold caps and isolation for power-down, pok that waits for the held lines from above and from below |
+| sh_cmfb | circuits/sh_cmfb.spice | switched-capacitor common-mode feedback with lvt transmission-gate refresh switches |
+| sh_bias | circuits/sh_bias.spice | mirrors from iref, replicas built from the OTA's own units and resistor segments, vbcm from a replica of half an OTA side, so that the output common mode sits at vcm, vcmx, hold caps and isolation for power-down, pok that waits for the held lines from above and from below and for the sink line |
 | sh_array | circuits/sh_array.spice | C1a, C1b, C2 and C3 of each side from 0.5 pF cap_mim_m3_1 units, lvt transmission gates, bottom-plate sampling, reset switches (typed out by scripts/gen_array.py) |
 | sh_core | circuits/sh_core.spice, layout/sh_core.tcl | sh_ota, sh_cmfb and sh_array as one drawn cell, which every bench simulates from its extraction with parallel units merged |
-| sh_phases | circuits/sh_phases.spice | non-overlapping p1, p1e and p2 with complements and range-gated copies, the end of p1 and the start of p2 timed from the clock by poly RC delays (typed out by scripts/gen_phases.py) |
+| sh_phases | circuits/sh_phases.spice | non-overlapping p1, p1e and p2 with complements and range-gated copies, the end of p1 and the start of p2 timed from the clock by poly RC delays, p2r also in reset so that reset sets the charge of C1b (typed out by scripts/gen_phases.py) |
 | sh_seq | circuits/sh_seq.spice, rtl/sh_seq.sv, flow/ | wake-up sequencer in SystemVerilog, placed and routed in sky130_fd_sc_hd by the PDK's stock OpenROAD flow (flow/run.sh), and written as SPICE from the routed design by OpenROAD's write_cdl (flow/cdl.tcl) |
 | sh_top | circuits/sh_top.spice | the blocks connected, with estimated wire loads between sh_core and the blocks that are not drawn |
 
@@ -120,7 +127,7 @@ Four further targets record design checks that no row of the specification cover
 |---|---|---|
 | vdd, vss | supply | 1.8 V nominal |
 | inp, inn | input | differential input, common mode at vcm, driven through 1 kOhm per side |
-| outp, outn | output | differential output, 1 pF per side |
+| outp, outn | output | differential output, 1 pF per side, common mode within 25 mV of vcm |
 | vcm | input | 0.9 V common-mode reference |
 | iref | input | 10 uA reference current, sunk; off in power-down |
 | clk | input | 2 MHz clock, 50% duty; p1 (sample) is the low half and p2 (hold) the high half |

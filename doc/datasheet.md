@@ -57,18 +57,21 @@ Every figure was simulated at four corners: tt (1.80 V, 27 C), ss_cold (ss, 1.71
 
 ## Timing
 
-The sample phase p1 runs while clk is low and the hold phase p2 while it is high. The input is tracked onto C1 through the input gates during p1 and frozen when p1e falls, shortly after the rising clock edge. The input gates, C1 and the 1 kOhm source form a first-order tracking network, so the sample is the input at the fall of p1e delayed by the tracking time constant, 3.1 to 4.1 ns in range 1 and 5.6 to 7.0 ns in range 2 over the corners (model). In p2 the output moves to the new sample. The SAR array tracks the output during p2 and must sample it at the falling edge of clk and open its switch within 5 ns of that edge, because p1 starts at least 6 ns after it and disturbs the output.
+The sample phase p1 runs while clk is low and the hold phase p2 while it is high. The input is tracked onto C1 through the input gates during p1 and frozen when p1e falls, shortly after the rising clock edge. The input gates, C1 and the 1 kOhm source form a first-order tracking network, so the sample is the input at the fall of p1e delayed by the tracking time constant, 3.1 to 4.1 ns in range 1 and 5.6 to 7.1 ns in range 2 over the corners (model). In p2 the output moves to the new sample. The SAR array tracks the output during p2 and must sample it at the falling edge of clk and open its switch within 5 ns of that edge, because p1 starts at least 6 ns after it and disturbs the output.
 
 | parameter | min | typ | max | unit | source |
 |---|---|---|---|---|---|
-| rising clk to the start of p2 (hold_start, at most 5) | 3.716 | 3.908 | 4.701 | ns | phase generator loaded by the extracted core |
-| falling clk to the start of p1 (hold_window, at least 6) | 7.489 | 9.104 | 12.65 | ns | phase generator loaded by the extracted core |
-| end of p1 to the start of p2 (non_overlap, at least 2) | 2.364 | 2.42 | 3.0 | ns | phase generator loaded by the extracted core |
-| end of p2 to the start of p1 (non_overlap_fall, at least 2) | 6.839 | 8.314 | 11.72 | ns | phase generator loaded by the extracted core |
-| p1e falling ahead of p1 (early_phase_lead, at least 1) | 1.13 | 1.209 | 1.426 | ns | phase generator loaded by the extracted core |
+| rising clk to the start of p2 (hold_start, at most 5) | 3.72 | 3.912 | 4.707 | ns | phase generator loaded by the extracted core |
+| falling clk to the start of p1 (hold_window, at least 6) | 7.492 | 9.104 | 12.65 | ns | phase generator loaded by the extracted core |
+| end of p1 to the start of p2 (non_overlap, at least 2) | 2.367 | 2.423 | 3.006 | ns | phase generator loaded by the extracted core |
+| end of p2 to the start of p1 (non_overlap_fall, at least 2) | 6.84 | 8.312 | 11.72 | ns | phase generator loaded by the extracted core |
+| end of p2 to the start of p1e (non_overlap_fall_early, at least 2) | 7.232 | 8.823 | 12.31 | ns | phase generator loaded by the extracted core |
+| p1e falling ahead of p1 (early_phase_lead, at least 1) | 1.13 | 1.208 | 1.426 | ns | phase generator loaded by the extracted core |
+| p1e falling ahead of p1r, range 2 (early_phase_lead_range2, at least 1) | 1.144 | 1.218 | 1.444 | ns | phase generator loaded by the extracted core |
+| end of p1r to the start of p2, range 2 (non_overlap_range2, at least 2) | 2.353 | 2.414 | 3.002 | ns | phase generator loaded by the extracted core |
 | rising clk to the sampling instant, p1e falling | 0.22 | 0.28 | 0.34 | ns | whole circuit, fitted by the model bench |
-| input tracking time constant, range 1 | 3.13 | 3.51 | 4.14 | ns | model |
-| input tracking time constant, range 2 | 5.56 | 6.16 | 7.04 | ns | model |
+| input tracking time constant, range 1 | 3.14 | 3.51 | 4.14 | ns | model |
+| input tracking time constant, range 2 | 5.56 | 6.17 | 7.05 | ns | model |
 | start of p2 to a valid output, within 1.2 mV of a full-scale step | | | 200 | ns | settling row |
 
 ready rises at a falling clock edge and marks the sample that the SAR array takes at that edge, and every sample after it while ready stays high. It falls at once when en falls.
@@ -79,16 +82,16 @@ range is registered at each falling clock edge, at the start of a sample phase, 
 
 ## Power-down and wake-up
 
-With en low the sequencer stops the phases with every array switch open and raises pd. The bias block holds the gates of the OTA's current sources on capacitors and cuts every current path, and iref may be turned off. The clock may keep running, since only the sequencer's clock gate sees it. When en rises, the bias returns and raises pok, the sequencer holds the stage in reset for one period with the phases running, releases it at the start of a sample phase, and raises ready at the end of the first hold phase.
+With en low the sequencer stops the phases with every array switch open and raises pd. The bias block holds the gates of the OTA's current sources on capacitors and cuts every current path, and iref may be turned off. The clock may keep running, since only the sequencer's clock gate sees it. When en rises, the bias returns and raises pok once the held current-source and sink lines are near their diode lines, the sequencer holds the stage in reset for one period with the phases running, which also sets the charge of the C1b section that range 1 leaves idle, releases it at the start of a sample phase, and raises ready at the end of the first hold phase.
 
 | parameter | min | typ | max | unit | source |
 |---|---|---|---|---|---|
 | en to ready after 100 us of power-down (wake_ready, at most 3) | 1.990 | 1.990 | 1.991 | us | extracted core in the whole circuit |
-| error of the held samples from 3 us after en (wake_error, at most 1.2) | 0.0083 | 0.25 | 0.25 | mV | extracted core in the whole circuit |
-| error of every sample that ready marks, cold enable and after power-down (first_sample, at most 1.2) | 0.092 | 0.84 | 0.84 | mV | extracted core in the whole circuit |
-| supply current in power-down, clock running, iref off (pd_current, at most 1) | 0.0146 | 0.0172 | 0.0556 | uA | extracted core in the whole circuit |
-| en to pok, cold enable | 1126 | 1259 | 1620 | ns | whole circuit, fitted by the model bench |
-| supply ramp to settled bias lines and output (startup, at most 10) | 2.51 | 2.51 | 4.01 | us | extracted core in the whole circuit |
+| error of the held samples from 3 us after en (wake_error, at most 1.2) | 0.028 | 0.052 | 0.079 | mV | extracted core in the whole circuit |
+| error of every sample that ready marks, both ranges, cold enable and after power-down (first_sample, at most 1.2) | 0.14 | 0.37 | 0.37 | mV | extracted core in the whole circuit |
+| supply current in power-down, clock running, iref off (pd_current, at most 1) | 0.0165 | 0.0192 | 0.0602 | uA | extracted core in the whole circuit |
+| en to pok, cold enable | 1072 | 1205 | 1553 | ns | whole circuit, fitted by the model bench |
+| supply ramp to settled bias lines and output (startup, at most 10) | 2.51 | 3.01 | 3.01 | us | extracted core in the whole circuit |
 | samples that ready marks while more than 1.2 mV from settled, after a supply ramp (ready_valid, at most 0) | 0 | 0 | 0 | | extracted core in the whole circuit |
 
 ## Electrical characteristics
@@ -97,52 +100,58 @@ Minimum, typical (tt) and maximum over the four corners, and over both ranges an
 
 | row | limit | min | typ (tt) | max | unit | source | bench |
 |---|---|---|---|---|---|---|---|
-| function_tt | ≤ 1.2 | 0.27825 | 0.27825 | 0.27825 | mV | extracted core in the whole circuit | func |
-| function | ≤ 1.2 | 0.017014 | 0.27825 | 0.27825 | mV | extracted core in the whole circuit | func |
-| settling | ≤ 1.2 | 0.11392 | 0.19477 to 0.2394 | 0.62703 | mV | extracted core in the whole circuit | settle |
-| sfdr | ≥ 60 | 68.408 | 71.274 | 89.681 | dBc | extracted core in the whole circuit | sfdr |
-| sfdr_stretch | ≥ 66 (stretch) | 68.408 | 71.274 | 89.681 | dBc | extracted core in the whole circuit | sfdr |
-| gain_ratio | ≥ 1.99 and ≤ 2.01 | 1.9995 | 1.9995 to 2.0008 | 2.0008 |  | extracted core in the whole circuit, 20 fixed-seed mismatch samples | ratio |
-| offset | reported (stretch) | 2.6875 | 2.6875 | 2.6875 | mV | extracted core in the whole circuit, 20 fixed-seed mismatch samples | ratio |
+| function_tt | ≤ 1.2 | 0.068063 | 0.068063 | 0.068063 | mV | extracted core in the whole circuit | func |
+| function | ≤ 1.2 | 0.015382 | 0.068063 | 0.08365 | mV | extracted core in the whole circuit | func |
+| settling | ≤ 1.2 | 0.088748 | 0.088748 to 0.1963 | 0.62853 | mV | extracted core in the whole circuit | settle |
+| sfdr | ≥ 60 | 67.873 | 75.488 | 88.071 | dBc | extracted core in the whole circuit | sfdr |
+| sfdr_stretch | ≥ 66 (stretch) | 67.873 | 75.488 | 88.071 | dBc | extracted core in the whole circuit | sfdr |
+| gain_ratio | ≥ 1.99 and ≤ 2.01 | 1.9998 | 1.9998 to 2.0003 | 2.0003 |  | extracted core in the whole circuit, 20 fixed-seed mismatch samples | ratio |
+| offset | reported (stretch) | 2.2276 | 2.2276 | 2.2276 | mV | extracted core in the whole circuit, 20 fixed-seed mismatch samples | ratio |
 | wake_ready | ≤ 3 | 1.9901 | 1.9902 | 1.9906 | us | extracted core in the whole circuit | wake |
-| wake_error | ≤ 1.2 | 0.0153 | 0.2374 | 0.2374 | mV | extracted core in the whole circuit | wake |
-| pd_current | ≤ 1 | 0.016913 | 0.019643 | 0.058223 | uA | extracted core in the whole circuit | pd |
-| active_current | ≤ 700 | 422.32 | 422.32 | 422.32 | uA | extracted core in the whole circuit | active |
-| noise | ≤ 250 | 176.78 | 201.62 | 235.45 | uVrms | extracted core, .noise estimate | noise |
-| noise_stretch | ≤ 180 (stretch) | 176.78 | 201.62 | 235.45 | uVrms | extracted core, .noise estimate | noise |
-| phase_margin | ≥ 60 | 88.679 | 91.568 to 91.572 | 95.501 | deg | extracted core, loops opened | stb |
-| cm_phase_margin | ≥ 45 | 90.198 | 90.198 to 90.27 | 90.431 | deg | extracted core, loops opened | stb |
-| startup | ≤ 10 | 2.5055 | 2.5055 | 4.0055 | us | extracted core in the whole circuit | start |
-| model_agreement | ≤ 1.5 | 0.0754 | 0.2179 | 0.2527 | mVrms | model fitted to the extracted core | model |
+| wake_error | ≤ 1.2 | 0.0284 | 0.0521 | 0.0788 | mV | extracted core in the whole circuit | wake |
+| pd_current | ≤ 1 | 0.016474 | 0.019165 | 0.060242 | uA | extracted core in the whole circuit | pd |
+| active_current | ≤ 700 | 493.75 | 493.75 | 493.75 | uA | extracted core in the whole circuit | active |
+| noise | ≤ 250 | 175.95 | 201.46 | 238.47 | uVrms | extracted core, .noise estimate | noise |
+| noise_stretch | ≤ 180 (stretch) | 175.95 | 201.46 | 238.47 | uVrms | extracted core, .noise estimate | noise |
+| phase_margin | ≥ 60 | 88.706 | 91.501 to 91.501 | 95.684 | deg | extracted core, loops opened | stb |
+| cm_phase_margin | ≥ 45 | 90.089 | 90.263 to 90.332 | 90.361 | deg | extracted core, loops opened | stb |
+| startup | ≤ 10 | 2.5055 | 3.0055 | 3.0055 | us | extracted core in the whole circuit | start |
+| model_agreement | ≤ 1.5 | 0.0513 | 0.091 | 0.1811 | mVrms | model fitted to the extracted core | model |
 | model_pole | ≤ 0.005 | 1.46e-10 | 1.46e-10 | 1.46e-10 |  | model | modelpole |
 | logic_bench | ≤ 0 | 0 | 0 | 0 |  | RTL and model | logic |
 | logic_reset | ≤ 0 | 0 | 0 | 0 |  | RTL and model | logic |
 | flow_violations | ≤ 0 | 0 | 0 | 0 |  | routed sequencer | flow |
 | flow_setup_slack | ≥ 0 | 9.2037 | 9.2037 | 9.2037 | ns | routed sequencer | flow |
 | flow_hold_slack | ≥ 0 | 0.2055 | 0.2055 | 0.2055 | ns | routed sequencer | flow |
-| gain_range1 | ≥ 0.99 and ≤ 1.01 | 0.99964 | 1 | 1.0001 |  | extracted core in the whole circuit | func |
-| gain_range2 | ≥ 1.98 and ≤ 2.02 | 1.9992 | 2.0002 | 2.0002 |  | extracted core in the whole circuit | func |
+| gain_range1 | ≥ 0.99 and ≤ 1.01 | 1 | 1.0001 | 1.0001 |  | extracted core in the whole circuit | func |
+| gain_range2 | ≥ 1.98 and ≤ 2.02 | 1.9998 | 2.0002 | 2.0002 |  | extracted core in the whole circuit | func |
 | gain_range2_tt | ≥ 1.98 and ≤ 2.02 | 2.0002 | 2.0002 | 2.0002 |  | extracted core in the whole circuit | func |
-| settling_mismatch | ≤ 1.2 | 0.19467 |  | 0.89326 | mV | extracted core in the whole circuit, 20 fixed-seed mismatch samples | settle |
-| hold_window | ≥ 6 | 7.488 | 9.104 | 12.647 | ns | phase generator loaded by the extracted core | phases |
-| hold_start | ≤ 5 | 3.7162 | 3.9077 | 4.7003 | ns | phase generator loaded by the extracted core | phases |
-| non_overlap | ≥ 2 | 2.3646 | 2.4197 | 2.9998 | ns | phase generator loaded by the extracted core | phases |
-| non_overlap_fall | ≥ 2 | 6.838 | 8.314 | 11.723 | ns | phase generator loaded by the extracted core | phases |
-| early_phase_lead | ≥ 1 | 1.1304 | 1.2089 | 1.4261 | ns | phase generator loaded by the extracted core | phases |
+| output_cm | ≤ 25 | 6.1235 | 8.5045 | 8.8498 | mV | extracted core in the whole circuit | func |
+| settling_mismatch | ≤ 1.2 | 0.25352 |  | 0.99896 | mV | extracted core in the whole circuit, 20 fixed-seed mismatch samples | settle |
+| hold_window | ≥ 6 | 7.492 | 9.104 | 12.652 | ns | phase generator loaded by the extracted core | phases |
+| hold_start | ≤ 5 | 3.7198 | 3.9124 | 4.7074 | ns | phase generator loaded by the extracted core | phases |
+| non_overlap | ≥ 2 | 2.3671 | 2.4232 | 3.0056 | ns | phase generator loaded by the extracted core | phases |
+| non_overlap_fall | ≥ 2 | 6.84 | 8.312 | 11.725 | ns | phase generator loaded by the extracted core | phases |
+| early_phase_lead | ≥ 1 | 1.13 | 1.2085 | 1.4256 | ns | phase generator loaded by the extracted core | phases |
+| early_phase_lead_range2 | ≥ 1 | 1.144 | 1.218 | 1.4437 | ns | phase generator loaded by the extracted core | phases |
+| non_overlap_range2 | ≥ 2 | 2.3531 | 2.4137 | 3.0015 | ns | phase generator loaded by the extracted core | phases |
+| non_overlap_fall_early | ≥ 2 | 7.232 | 8.823 | 12.313 | ns | phase generator loaded by the extracted core | phases |
 | ready_valid | ≤ 0 | 0 | 0 | 0 |  | extracted core in the whole circuit | start |
-| first_sample | ≤ 1.2 | 0.096 | 0.677 to 0.8195 | 0.8195 | mV | extracted core in the whole circuit | first |
+| first_sample | ≤ 1.2 | 0.1425 | 0.2072 to 0.3705 | 0.3736 | mV | extracted core in the whole circuit | first |
+| first_settled | ≤ 0.1 | 0 | 0.0002 to 0.0195 | 0.0195 | mV | extracted core in the whole circuit | first |
+| wake_settled | ≤ 0.1 | 0.0047 | 0.0051 | 0.0123 | mV | extracted core in the whole circuit | wake |
 | overrange_recovery | ≤ 2 | 1 | 1 to 1 | 1 |  | extracted core in the whole circuit | overrange |
-| memory_term | ≤ 0.001 | 3.4e-05 | 4.1e-05 | 0.000149 |  | model fitted to the extracted core | model |
+| memory_term | ≤ 0.001 | 8e-06 | 4e-05 | 4e-05 |  | model fitted to the extracted core | model |
 | memory_term_tt | ≤ 0.001 | 4.6e-05 | 4.6e-05 | 4.6e-05 |  | extracted core in the whole circuit | memory |
-| core_settling | ≤ 1.2 | 0.21449 | 0.21449 | 0.59285 | mV | extracted core alone | core_step |
+| core_settling | ≤ 1.2 | 0.20825 | 0.20825 | 0.59366 | mV | extracted core alone | core_step |
 
-Offset is reported untrimmed, with a standard deviation of 2.69 mV over 20 fixed-seed mismatch samples at tt (ratio). ngspice draws each device's mismatch in netlist order, so a change anywhere in the netlist changes the draws, and a sigma from 20 samples has a standard error of about a sixth of its value. The OTA alone, with its bias from ideal sources, gives 1.05 mV input-referred over 20 samples (`make offset`, recorded in doc/design_notes.rst). The capacitor matching in these samples follows the kit's combined MIM model, which draws 0.47% over the square root of the area in um2 for each cap_mim_m3_1 instance, so a 2 pF capacitor has a sigma of about 0.015%. The kit's older per-device model gives 2.8%, six times more, under which C3/C2 would leave about 1.5 mV of a full step in the next sample at one sigma.
+The output common mode of every held sample that ready marks is within 25 mV of vcm (output_cm), 6.1 to 8.9 mV from it over the four corners and at most 9.5 mV at the crossings of the supply, temperature, process and passive ranges (func at the crossings in doc/crossings.rst). Offset is reported untrimmed, with a standard deviation of 2.23 mV over 20 fixed-seed mismatch samples at tt (ratio). ngspice draws each device's mismatch in netlist order, so a change anywhere in the netlist changes the draws, and a sigma from 20 samples has a standard error of about a sixth of its value. The OTA alone, with its bias from ideal sources, gives 1.05 mV input-referred over 20 samples (`make offset`, recorded in doc/design_notes.rst). The capacitor matching in these samples follows the kit's combined MIM model, which draws 0.47% over the square root of the area in um2 for each cap_mim_m3_1 instance, so a 2 pF capacitor has a sigma of about 0.015%. The kit's older per-device model gives 2.8%, six times more, under which C3/C2 would leave about 1.5 mV of a full step in the next sample at one sigma.
 
 Noise is an estimate from .noise of the frozen hold-phase and sample-phase networks plus the kT/C of each sampling phase, since ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
 ## Over-range input
 
-An input sample of 1.5 times full scale (0.9 V differential output) stays within the output swing, and the next sample is within 1.2 mV of its value, so the stage recovers in one sample at every corner and in both ranges (overrange), with the sample after it at most 0.67 mV from mid-scale. The model reproduces the count of one sample (model). The differential output saturates at 1.15 to 1.18 V (model). Beyond that the sample after the overdrive keeps 0.29 to 0.31 of the overdrive (model) and the stage recovers in two samples, as seen at 2 and 3 times full scale at tt and ss_cold (overrange with its scale parameter at 2 and 3, runs made while designing).
+An input sample of 1.5 times full scale (0.9 V differential output) stays within the output swing, and the next sample is within 1.2 mV of its value, so the stage recovers in one sample at every corner and in both ranges (overrange), with the sample after it at most 0.56 mV from the mid-scale output before the over-range samples, and the end of each record within 0.24 mV of that output. The model reproduces the count of one sample (model). The differential output saturates at 1.145 to 1.175 V (model). Beyond that the sample after the overdrive keeps 0.28 to 0.30 of the overdrive (model) and the stage recovers in two samples, as seen at 2 and 3 times full scale at tt and ss_cold (overrange with its scale parameter at 2 and 3, runs made while designing).
 
 ## Real-number model
 
@@ -150,28 +159,28 @@ model/sh_model.sv computes each held sample from the stage equation with the gai
 
 | parameter | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| gain, range 1 |  | 1.00014 | 0.99980 | 1.00002 | 1.00011 |
-| gain, range 2 |  | 2.00008 | 1.99937 | 1.99985 | 1.99988 |
-| output offset, range 1 | mV | 0.046 | 0.070 | 0.039 | 0.010 |
-| output offset, range 2 | mV | -0.068 | -0.045 | -0.056 | -0.102 |
-| memory term, range 1 |  | -1.79e-05 | 7.92e-05 | 1.84e-07 | 1.60e-05 |
-| memory term, range 2 |  | -4.05e-05 | 1.49e-04 | 3.85e-05 | -3.45e-05 |
+| gain, range 1 |  | 1.00014 | 1.00003 | 1.00002 | 1.00012 |
+| gain, range 2 |  | 2.00007 | 2.00003 | 1.99986 | 2.00009 |
+| output offset, range 1 | mV | 0.045 | 0.077 | 0.036 | 0.000 |
+| output offset, range 2 | mV | -0.069 | -0.038 | -0.057 | -0.110 |
+| memory term, range 1 |  | -1.81e-05 | -8.05e-06 | -1.58e-06 | 7.53e-06 |
+| memory term, range 2 |  | -4.01e-05 | -3.17e-05 | 3.58e-05 | 4.63e-06 |
 | rising clk to the sampling instant (p1e falls) | ns | 0.28 | 0.33 | 0.34 | 0.22 |
-| input tracking time constant, range 1 | ns | 3.51 | 4.06 | 4.14 | 3.13 |
-| input tracking time constant, range 2 | ns | 6.16 | 6.93 | 7.04 | 5.56 |
-| rising clk to the start of p2 | ns | 3.92 | 4.72 | 4.56 | 3.72 |
-| falling clk to the start of p1 | ns | 9.11 | 12.26 | 12.65 | 7.49 |
-| differential slew rate | V/us | 22.2 | 21.7 | 20.1 | 23.4 |
-| hold-phase time constant, range 1 | ns | 14.8 | 20.8 | 18.1 | 15.2 |
-| hold-phase time constant, range 2 | ns | 19.7 | 20.6 | 23.0 | 20.2 |
-| differential output swing | V | 1.176 | 1.184 | 1.146 | 1.151 |
-| share of an overdrive in the next sample |  | 0.299 | 0.291 | 0.289 | 0.312 |
-| en to pok, cold enable | ns | 1259 | 1126 | 1621 | 1557 |
-| input-referred noise (noise bench estimate) | uVrms | 201.6 | 176.8 | 212.6 | 235.5 |
-| model against transistors, 64-point record | mVrms | 0.218 | 0.253 | 0.097 | 0.075 |
+| input tracking time constant, range 1 | ns | 3.51 | 4.07 | 4.14 | 3.14 |
+| input tracking time constant, range 2 | ns | 6.17 | 6.94 | 7.05 | 5.56 |
+| rising clk to the start of p2 | ns | 3.93 | 4.72 | 4.56 | 3.73 |
+| falling clk to the start of p1 | ns | 9.12 | 12.27 | 12.66 | 7.50 |
+| differential slew rate | V/us | 22.4 | 21.6 | 18.4 | 22.7 |
+| hold-phase time constant, range 1 | ns | 14.8 | 17.9 | 17.9 | 15.3 |
+| hold-phase time constant, range 2 | ns | 19.7 | 19.0 | 23.0 | 20.3 |
+| differential output swing | V | 1.175 | 1.175 | 1.145 | 1.168 |
+| share of an overdrive in the next sample |  | 0.295 | 0.282 | 0.291 | 0.300 |
+| en to pok, cold enable | ns | 1205 | 1072 | 1553 | 1502 |
+| input-referred noise (noise bench estimate) | uVrms | 201.5 | 176.0 | 209.8 | 238.5 |
+| model against transistors, 64-point record | mVrms | 0.091 | 0.181 | 0.096 | 0.051 |
 | samples to recover from 1.5 times full scale |  | 1 | 1 | 1 | 1 |
 
-The wake time is that of a cold enable, from en to pok. Over the held samples of the 64-point record the model agrees with the transistors within 0.26 mV rms (model_agreement). Run alone with C3/C2 of 0.5, 0.75 and 1.25, the pole of its step response matches 1 - C3/C2 within 1.5e-10 (model_pole). Long records on the model are in doc/model_records.rst.
+The wake time is that of a cold enable, from en to pok. Over the held samples of the 64-point record the model agrees with the transistors within 0.19 mV rms (model_agreement). Run alone with C3/C2 of 0.5, 0.75 and 1.25, the pole of its step response matches 1 - C3/C2 within 1.5e-10 (model_pole). Long records on the model are in doc/model_records.rst.
 
 The model holds no distortion term and no start-up tail of the offset. Reset sets the charge of C1b, which is idle in range 1, so the first samples after a cold enable carry only a residue of its start-up state, at most about 0.4 mV at the first marked sample in range 1 and fading by about 0.88 a period. The first-sample row includes it and the model does not.
 
@@ -203,4 +212,4 @@ The core is one common-centroid cell drawn by layout/sh_core.tcl with the kit's 
 
 ## Source of the figures
 
-Every figure in this datasheet, unless another run is named beside it, comes from `make test` run by .ci/run in a fresh clone of commit 1f56170, from build/signoff/samplehold and build/signoff/core of that run. In that run both configurations gave SIGNOFF PASS. The commits after it change the documents and the plots, and read signoff's corner variables in one function shared by the model and memory benches; the CI run of 50d4e44 gave the same figures for every row, SIGNOFF PASS on both configurations, in 1445 s. The electrical characteristics and the model's parameters were typed out by scripts/results_table.py from the run's values.csv and the model bench's printed figures, the plots were drawn by scripts/plots.py (`make plots`) from its run folders, and doc/model_records.rst was written by `make model-records` from its fitted parameters. The layout plot was drawn by `make layout-png` from the layout that the same commit builds.
+Every figure in this datasheet, unless another run is named beside it, comes from `make test` run by .ci/run in a fresh clone of commit 23cca7c, from build/signoff/samplehold and build/signoff/core of that run, in which both configurations gave SIGNOFF PASS. The electrical characteristics and the model's parameters were typed out by scripts/results_table.py from the run's values.csv and the model bench's printed figures, the plots were drawn by scripts/plots.py (`make plots`) from its run folders, and doc/model_records.rst was written by `make model-records` from its fitted parameters. The layout plot was drawn by `make layout-png` from the layout that the same commit builds.
