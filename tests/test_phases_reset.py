@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -14,11 +13,9 @@ MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.s
           "continuous/models_capacitors.spice", "corners/tt.spice",
           "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice"]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not COMBINED.is_dir(),
-                                reason="ngspice or the kit's combined models are missing")
-
 
 def run(tmp_path, rngq):
+    assert COMBINED.is_dir(), f"no combined models under {COMBINED}"
     lines = ["p2r of the phase generator in reset and after it",
              ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {COMBINED / name}" for name in MODELS]

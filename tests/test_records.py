@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -7,8 +6,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 0.5e-6
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def control(bench):
