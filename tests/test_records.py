@@ -97,18 +97,47 @@ def test_first_fails_a_short_record(tmp_path):
     assert values["err_mv"] == 1000
 
 
-def wake_ready(time):
-    return [(0.0, 0.0), (2.9e-6, 0.0), (2.9e-6 + 1e-9, 1.8), (5.3e-6, 1.8), (5.3e-6 + 1e-9, 0.0),
-            (time, 0.0), (time + 1e-9, 1.8)]
+RAMP_ENABLE = 100.5105e-6
+RUN_ENABLE = 214.5105e-6
 
 
+def wake_ready(ramp, run):
+    """ready rising at ramp after the first enable and at run after the second, low in power-down."""
+    points = [(0.0, 0.0), (ramp, 0.0), (ramp + 1e-9, 1.8), (114.2e-6, 1.8), (114.2e-6 + 1e-9, 0.0)]
+    if run is not None:
+        points += [(run, 0.0), (run + 1e-9, 1.8)]
+    return points
+
+
+def wake_record(ramp, run):
+    return [(0.0, 0.0)] + held(103.75e-6, 114.25e-6, ramp) + held(217.75e-6, 228.25e-6, run)[1:]
+
+
+@pytest.mark.parametrize("moving", ["ramp", "run"])
 @pytest.mark.parametrize("ratio, settled", [(0.4, True), (0.87, False)])
-def test_wake_fails_a_record_still_moving(tmp_path, ratio, settled):
-    outp = [(0.0, 0.0)] + held(108.75e-6, 118.25e-6, decay(0, 4.0, ratio))
-    values = run(tmp_path, "wake.sp", outp, wake_ready(107.5e-6))
+def test_wake_fails_a_record_still_moving(tmp_path, moving, ratio, settled):
+    tail = decay(0, 4.0, ratio)
+    still = decay(0, 0.0, 0.4)
+    outp = wake_record(tail if moving == "ramp" else still, tail if moving == "run" else still)
+    values = run(tmp_path, "wake.sp", outp, wake_ready(RAMP_ENABLE + 2.0e-6, RUN_ENABLE + 2.0e-6))
     if settled:
-        assert values["drift_mv"] < 0.1
+        assert values[f"drift_{moving}_mv"] < 0.1
         assert values["err_mv"] == pytest.approx(4.0, abs=1e-3)
     else:
-        assert values["drift_mv"] > 0.1
+        assert values[f"drift_{moving}_mv"] > 0.1
         assert values["err_mv"] == 1000
+
+
+def test_wake_reads_ready_after_the_supply_ramp(tmp_path):
+    outp = wake_record(decay(0, 0.0, 0.4), decay(0, 0.0, 0.4))
+    values = run(tmp_path, "wake.sp", outp, wake_ready(RAMP_ENABLE + 3.5e-6, RUN_ENABLE + 2.0e-6))
+    assert values["ready_ramp_us"] == pytest.approx(3.5, abs=1e-3)
+    assert values["ready_run_us"] == pytest.approx(2.0, abs=1e-3)
+    assert values["ready_us"] == pytest.approx(3.5, abs=1e-3)
+
+
+def test_wake_fails_without_ready_after_the_run(tmp_path):
+    outp = wake_record(decay(0, 0.0, 0.4), decay(0, 0.0, 0.4))
+    values = run(tmp_path, "wake.sp", outp, wake_ready(RAMP_ENABLE + 2.0e-6, None))
+    assert values["ready_run_us"] > 1e5
+    assert values["ready_us"] > 1e5
