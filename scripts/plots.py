@@ -98,15 +98,16 @@ def wake(run, corner, out):
     path = run / "spec" / "wake" / corner / "wake.dat"
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
     header, data = rows[0], np.array(rows[1:], dtype=float)
-    column = {name: data[:, header.index(name)] for name in ("time", "ven", "vout", "vready")}
-    keep = (column["time"] >= 104e-6) & (column["time"] <= 109e-6)
+    column = {name: data[:, header.index(name)] for name in ("time", "ven", "vout", "vready", "vbp")}
+    keep = (column["time"] >= 100e-6) & (column["time"] <= 105e-6)
     t = column["time"][keep] * 1e6
     figure, axes = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     axes[0].plot(t, column["ven"][keep], label="en")
     axes[0].plot(t, column["vready"][keep], label="ready")
+    axes[0].plot(t, column["vbp"][keep], label="vbp")
     axes[0].set_ylabel("V")
     axes[0].legend(loc="center right")
-    axes[0].set_title(f"wake-up after 100 us of power-down, {corner}")
+    axes[0].set_title(f"first enable, 100 us after a supply ramp with en low, {corner}")
     axes[1].plot(t, column["vout"][keep], color="C2")
     axes[1].set_ylabel("differential output (V)")
     axes[1].set_xlabel("time (us)")
