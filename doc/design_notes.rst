@@ -92,7 +92,7 @@ Power good stuck at ff_hot
    The first current detector of the power-good circuit never flipped at ff_hot. The detector device was widened.
 
 Slow current-source gate at start-up
-   The hold caps of vbp couple it up to vdd during the supply ramp, and a 1 um isolation switch took too long to bring it back. The switch xip is now 2 um wide.
+   The hold caps of vbp couple it up to vdd during the supply ramp, and a 1 um isolation switch took too long to bring it back. The switch xip was widened to 2 um, and is now an lvt device of 8/1 um with a wake boost on its diode line ("First enable after a supply ramp").
 
 Early ready after a supply ramp
    The power-good was only a 0.2 us timer, so reset released at 2.0 us while vbp was still 50 to 70 mV high. The output common mode fell to 0.08 V and two held samples were marked ready before they were valid (start, tt). pok now also waits for a replica of an OTA source and its cascode to beat 1.5 uA from the reference, which happens once vbp is within about 25 mV of its final value and vcp is down. The isolation still closes on the timer alone, so that pok does not wait on a line that waits on pok.
@@ -104,13 +104,35 @@ Slow cascode gate after power-down
    10 uA alone took about 0.4 us to pull the OTA cascode gates down from vdd after power-down. A 4 uA branch now helps from the end of power-down until pok.
 
 First sample after a cold enable
-   After a long power-down the hold caps of vbp and vbn leak towards vss, and the operating point with enable low put them at 4 mV and 0 V. The replica behind pok sees vbp only from above, so reset was released at 1.5 us with vbp 61 mV and vbn 40 mV low. The output common mode moves about 16 mV for each mV of vbp, and it stood at 1.23 V 200 ns into the first sample that ready marked. That sample was 16.1 mV off its settled value for a full-scale input (first, ss_hot, schematic). A second replica without a cascode now holds pok until vbp is within about 25 mV of its final value from below. Reset is then released with vbp 1.4 mV low, and the worst marked sample is 0.105 mV off at ss_hot and 0.158 mV at ss_cold on the schematic (first, every corner, both signs), and 0.207 mV at ss_hot on the extracted core. After 100 us of power-down the lines are held, and ready still comes 1.99 us after enable (wake). After a cold enable the first marked sample now comes 3.3 us after enable at ss_hot, against 1.8 us before. vbn is not watched. It is the slower line at ss_cold, 3.2 mV low at the release, which costs nothing at any corner.
+   After a long power-down the hold caps of vbp and vbn leak towards vss, and the operating point with enable low put them at 4 mV and 0 V. The replica behind pok sees vbp only from above, so reset was released at 1.5 us with vbp 61 mV and vbn 40 mV low. The output common mode moves about 16 mV for each mV of vbp, and it stood at 1.23 V 200 ns into the first sample that ready marked. That sample was 16.1 mV off its settled value for a full-scale input (first, ss_hot, schematic). A second replica without a cascode now holds pok until vbp is within about 25 mV of its final value from below. Reset is then released with vbp 1.4 mV low, and the worst marked sample is 0.105 mV off at ss_hot and 0.158 mV at ss_cold on the schematic (first, every corner, both signs), and 0.207 mV at ss_hot on the extracted core. After 100 us of power-down the lines are held, and ready still comes 1.99 us after enable (wake). After a cold enable the first marked sample then came 3.3 us after enable at ss_hot, against 1.8 us before, and came 2.30 us after enable once xip was widened ("First enable after a supply ramp"). vbn is not watched. It is the slower line at ss_cold, 3.2 mV low at the release, which costs nothing at any corner.
 
 Output common mode away from vcm
    The OTA sinks and vbcm were both mirrored from bp0, and xn0 has no cascode. Its drain moves from 0.46 V at ss_cold to 0.81 V at ff_hot while the iref diode sits near 0.37 V, so the control devices carried 11.6 to 23.9 uA a side over the corners instead of the 17 uA that vbcm was trimmed for. The switched-capacitor CMFB settles the outputs at vcm plus the difference between the control gate that the OTA needs and vbcm. The held output common mode was off vcm by 8.9, 77.2, 14.2 and 64.7 mV at tt, ss_cold, ss_hot and ff_hot and by 145.8 mV at fs_cold (func, cm_mv, before the change). vbcm now comes from a replica of half an OTA side in its drawn units and resistor segments, in which the sources and the fixed sinks leave the control unit the current that the OTA's control devices need. The sink line is fed with 6/5 of iref from a cascoded copy of the iref diode, which leaves 13 to 15 uA a side for the control devices at every corner. With 17 uA the common mode still drifted to 26.8 mV at fs_cold, where the higher vcmfb weakens the CMFB's NMOS refresh switches. A replica on the held lines cost 26.9 mV at ff_hot after a cold enable (func), because the CMFB stores vbcm when reset ends, while vbp may still be 25 mV low. The replica therefore hangs on the diode lines bpi and bn. The output common mode is now within 7.6, 4.8, 6.1 and 8.6 mV of vcm at tt, ss_cold, ss_hot and ff_hot, and within 9.3 mV at every crossing, 3.8 mV at fs_cold (func, cm_mv). The replica adds 66 uA, and the sinks keep 0.11 V across their channel at ss_cold against a vdsat of 0.09 V.
 
 Sink line not watched by power good
    vbn returns through the lvt switch xin alone. At 1 um wide xin had a time constant near 0.8 us on the hold cap at ss_cold, and vbn was 3.2 mV low at the release of reset. Fed from the new mirror, vbn was 47 mV low at pok after a cold enable in a transient of sh_bias, sh_ota and sh_cmfb alone at ss_cold. xin is now 4 um wide, and pok also waits for a comparator that sets a device on vbn against 0.9 times the same device on the diode line bn. It lets pok through once vbn is within 6 to 19 mV of bn. A first comparator of 2 x 4 um devices at 5 to 8 uA left the droop deck's transient operating point without a solution at ff_hot (bias_droop), and the 0.42 um devices at 1 to 2 uA converge. The wider switch leaks more in power-down, and vbn droops by 0.76 mV over 100 us at ff_hot, against 0.27 mV recorded for the 1 um switch, and steps down by 140 mV at the entry of power-down, which reverses at wake-up to within 2 mV (bias_droop). On the previous circuit the droop deck stopped at the release of reset with a time step too small, at tt and ff_hot.
+
+
+First enable after a supply ramp
+   A chip that powers up with en low is in power-down from the supply ramp on, and its first enable is a wake after power-down. The isolation switches are open during the ramp, so the hold cap of vbp, which sits to vdd, lifts vbp with the supply. vbp was still at 1.65 V when en rose 100 us later, against 0.64 V settled (ss_hot). The 2/4 um standard switch xip, fed by the 18 uA diode branch, brought the OTA's source gates and the hold cap, about 13 pF, within the 25 mV that pok waits for 1.86 us after en (a short deck of the ramp case), and ready came 3.49 us after en, with en 10 ns after a falling clock edge (wake, ss_hot, on the circuit before the change, and 2.99 us at tt). From the operating point with en low, where vbp starts near vss, the same switch against the same capacitance gave pok 1.60 us and ready 3.49 us after en at ss_hot (a short deck of the cold enable). The wake bench had entered power-down from a run, where the held lines start near their values, and the first bench read the error of the marked samples after a cold enable but not the time to ready. The wake bench now runs the first enable 100 us after a supply ramp with en low as a second record.
+
+   Attempt 1 made xip an lvt device of 8/1 um. pok came 0.77 us after en at ss_hot and 0.69 us at ff_hot after the ramp, and ready 2.49 us, but vbp still came down from vdd at the diode branch's 18 uA, in 0.45 us at ss_hot once the isolation had closed (short deck of the ramp case).
+
+   Attempt 2 added a wake boost, three copies of the diode branch at the same density that join bpi from the end of power-down until pok, so that 72 uA brings vbp down while bpi keeps its value. vbp settled 0.25 us after the isolation closed, and vbn became the slowest line. At ss_cold after a cold enable pok rose 0.85 us after en, fell twice within the next 0.2 us, and ready came 2.99 us after en. The end of the boosts at pok moved vcp by 57 mV and kicked bn by up to 56 mV above its settled value through the replicas, and the watch of vbn, which had let pok through with vbn 24 mV below its settled value, flipped back each time.
+
+   pok now latches once the three watches agree, and only the power-good timer and pd clear it. ready comes at the fourth falling clock edge after pok, at least 1.5 us later, and the kick dies out well before. With the latch the operating point of the noise deck failed at fs_cold, where the boost branch's nodes floated while it was off, and that of the loop-gain deck failed at fs_cold in range 1 (noise and stb at the crossings). The branch now pulls bw to vdd and its sink nodes to vss when off, and the decks that solve an operating point with the bias running (noise, stb, ota_op, core_step) set pok high and the latch's other node low by a nodeset. pok comes 0.41 to 0.86 us after en, after a supply ramp and after a cold enable at every corner, and every sample that ready marked in the short decks was within 0.21 mV of its settled value. With en at the worst clock phase, ready comes at the fifth falling edge after en (2.49 us), or at the fourth where pok comes within 0.49 us. vbn sets pok at ss_cold and ss_hot. It returns through the long switch xin from the degenerated diode line, and xin stays long, since kill holds bn at vss in power-down and a wider switch would leak at zero gate-source voltage.
+
+   ==========  ===============  ==============  ==============  ==============
+   corner      ready after      ready after     held samples,   held samples,
+               the ramp, us     a run, us       ramp, mV        run, mV
+   ==========  ===============  ==============  ==============  ==============
+   tt          2.491            1.991           0.014           0.066
+   ss_cold     2.491            1.991           0.061           0.036
+   ss_hot      2.491            1.991           0.010           0.062
+   ff_hot      1.991            1.991           0.050           0.096
+   ==========  ===============  ==============  ==============  ==============
+
+   The figures are from the wake bench (``signoff sim signoff/samplehold.toml wake --corner CORNER``), en to ready and the worst held sample from 3 us after en. The first marked sample of the first bench's cold enable now comes 2.30 us after en at ss_hot, against 3.3 us before, and its worst marked sample is 0.38 mV at tt in range 1 (first, every corner, both ranges). The startup figure is 2.01 us at every corner, against 2.51 to 3.01 us before (start). The droop over 100 us of power-down at ff_hot is 0.035 mV on vbp and 0.71 mV on vbn (bias_droop), the power-down current 0.060 uA at ff_hot (pd), the active current 493.9 uA at tt (active), the noise 238.5 uVrms at ff_hot (noise), as before, and the phase margins 88.7 and 90.0 degrees at ff_hot (stb), within 0.2 degrees of before. On the landed circuit the droop deck stopped with a time step too small at ff_hot, so there is no figure of vbp's droop with the old switch.
 
 Benches
 -------

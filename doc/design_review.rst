@@ -213,3 +213,8 @@ A review of the landed IP, made once every row of the specification was met, fou
      - hides a wrong model
      - none needed in the fit
      - tests/test_model_fit.py: a synthetic fit record from known parameters with unequal memory terms, in both orders of the ranges, recovers every parameter, and a record with a missing sample fails
+   * - 13
+     - After a supply ramp with en low, the first enable gave ready 3.49 us after en at ss_hot, since xip brought vbp down slowly.
+     - breaks wake_ready
+     - lvt xip, wake boost, latched pok
+     - wake's ramp record, 2.49 us

@@ -82,7 +82,7 @@ range is registered at each falling clock edge, at the start of a sample phase, 
 
 ## Power-down and wake-up
 
-With en low the sequencer stops the phases with every array switch open and raises pd. The bias block holds the gates of the OTA's current sources on capacitors and cuts every current path, and iref may be turned off. The clock may keep running, since only the sequencer's clock gate sees it. When en rises, the bias returns and raises pok once the held current-source and sink lines are near their diode lines, the sequencer holds the stage in reset for one period with the phases running, which also sets the charge of the C1b section that range 1 leaves idle, releases it at the start of a sample phase, and raises ready at the end of the first hold phase.
+With en low the sequencer stops the phases with every array switch open and raises pd. The bias block holds the gates of the OTA's current sources on capacitors and cuts every current path, and iref may be turned off. The clock may keep running, since only the sequencer's clock gate sees it. A supply ramp with en low is a power-down too, in which the hold capacitor of the current-source gates carries them up to vdd, and the first enable after it is a wake like any other. When en rises, the bias returns, a wake boost brings the current-source gates back to their value from either side, and pok rises once the held current-source and sink lines are near their diode lines and holds until the next power-down. The sequencer holds the stage in reset for one period with the phases running, which also sets the charge of the C1b section that range 1 leaves idle, releases it at the start of a sample phase, and raises ready at the end of the first hold phase.
 
 | parameter | min | typ | max | unit | source |
 |---|---|---|---|---|---|
