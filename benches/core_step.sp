@@ -12,8 +12,6 @@ iiref vref iref dc 10u
 vpd pds 0 0
 rpd pds pd 1k
 xbias vdd 0 iref pd vbp vcp vcn vbn vbcm vcmx pok sh_bias
-* pok latched high, as in a run; the operating point does not find the latch's state alone at fs_cold
-.nodeset v(pok)={vdd} v(xbias.okb)=0
 
 vvcm vcms 0 0.9
 rvcm vcms vcm 10

@@ -6,8 +6,6 @@ vpd pd 0 0
 vcm vcm 0 0.9
 
 xbias vdd 0 iref pd vbp vcp vcn vbn vbcm vcmx pok sh_bias
-* pok latched high, as in a run; the operating point does not find the latch's state alone at fs_cold
-.nodeset v(pok)={vdd} v(xbias.okb)=0
 xota vdd 0 xp xn outp outn vbp vcp vcn vbn vcmfb pd sh_ota
 
 * ideal stand-in for the settled switched-capacitor loop

@@ -7,8 +7,6 @@ iiref vref iref dc 10u
 vvcm vcm 0 0.9
 vpd pd 0 0
 xbias vdd 0 iref pd vbp vcp vcn vbn vbcm vcmx pok sh_bias
-* pok latched high, as in a run; the operating point does not find the latch's state alone at fs_cold
-.nodeset v(pok)={vdd} v(xbias.okb)=0
 
 * phase lines frozen in the network under test
 .param on1={network==1 ? vdd : 0}

@@ -116,11 +116,13 @@ Sink line not watched by power good
 First enable after a supply ramp
    A chip that powers up with en low is in power-down from the supply ramp on, and its first enable is a wake after power-down. The isolation switches are open during the ramp, so the hold cap of vbp, which sits to vdd, lifts vbp with the supply. vbp was still at 1.65 V when en rose 100 us later, against 0.64 V settled (ss_hot). The 2/4 um standard switch xip, fed by the 18 uA diode branch, brought the OTA's source gates and the hold cap, about 13 pF, within the 25 mV that pok waits for 1.86 us after en (a short deck of the ramp case), and ready came 3.49 us after en, with en 10 ns after a falling clock edge (wake, ss_hot, on the circuit before the change, and 2.99 us at tt). From the operating point with en low, where vbp starts near vss, the same switch against the same capacitance gave pok 1.60 us and ready 3.49 us after en at ss_hot (a short deck of the cold enable). The wake bench had entered power-down from a run, where the held lines start near their values, and the first bench read the error of the marked samples after a cold enable but not the time to ready. The wake bench now runs the first enable 100 us after a supply ramp with en low as a second record.
 
-   Attempt 1 made xip an lvt device of 8/1 um. pok came 0.77 us after en at ss_hot and 0.69 us at ff_hot after the ramp, and ready 2.49 us, but vbp still came down from vdd at the diode branch's 18 uA, in 0.45 us at ss_hot once the isolation had closed (short deck of the ramp case).
+   Attempt 1 made xip an lvt device of 8/1 um. pok came 0.77 us after en at ss_hot and 0.69 us at ff_hot after the ramp, and ready 2.49 us, but vbp still came down from vdd at the diode branch's 18 uA, in 0.45 us at ss_hot once the isolation had closed (short deck of the ramp case), and pok came 0.81 us after a cold enable there.
 
-   Attempt 2 added a wake boost, three copies of the diode branch at the same density that join bpi from the end of power-down until pok, so that 72 uA brings vbp down while bpi keeps its value. vbp settled 0.25 us after the isolation closed, and vbn became the slowest line. At ss_cold after a cold enable pok rose 0.85 us after en, fell twice within the next 0.2 us, and ready came 2.99 us after en. The end of the boosts at pok moved vcp by 57 mV and kicked bn by up to 56 mV above its settled value through the replicas, and the watch of vbn, which had let pok through with vbn 24 mV below its settled value, flipped back each time.
+   Attempt 2 added a wake boost of vbp, three copies of the diode branch at the same density that join bpi from the end of power-down until pok, so that 72 uA brings vbp down while bpi keeps its value. vbp settled 0.25 us after the isolation closed, and vbn became the slowest line. At ss_cold after a cold enable pok rose 0.85 us after en, fell twice within the next 0.2 us, and ready came 2.99 us after en. The help of vcp, a plain 4 uA sink until pok, held vcp 57 mV low while it ran. Its end at pok moved vcp back and kicked bn by up to 56 mV above its settled value through the replicas, and the watch of vbn, which had let pok through with vbn 24 mV below its settled value, flipped back each time.
 
-   pok now latches once the three watches agree, and only the power-good timer and pd clear it. ready comes at the fourth falling clock edge after pok, at least 1.5 us later, and the kick dies out well before. With the latch the operating point of the noise deck failed at fs_cold, where the boost branch's nodes floated while it was off, and that of the loop-gain deck failed at fs_cold in range 1 (noise and stb at the crossings). The branch now pulls bw to vdd and its sink nodes to vss when off, and the decks that solve an operating point with the bias running (noise, stb, ota_op, core_step) set pok high and the latch's other node low by a nodeset. pok comes 0.41 to 0.86 us after en, after a supply ramp and after a cold enable at every corner, and every sample that ready marked in the short decks was within 0.21 mV of its settled value. With en at the worst clock phase, ready comes at the fifth falling edge after en (2.49 us), or at the fourth where pok comes within 0.49 us. vbn sets pok at ss_cold and ss_hot. It returns through the long switch xin from the degenerated diode line, and xin stays long, since kill holds bn at vss in power-down and a wider switch would leak at zero gate-source voltage.
+   Attempt 3 latched pok once the three watches agreed, so that only the power-good timer and pd clear it. The chatter was gone, but the operating points of the noise deck and of the loop-gain deck in range 1 failed at fs_cold (noise and stb at the crossings), since the latch fed the boosts, the boosts moved the lines that the watches read, and the boost branch floated while it was off. Pulling the off branch to the rails brought the noise deck back, and the loop-gain deck still needed a nodeset.
+
+   The boosts now run from the end of power-down until the watches first agree, taken from the unlatched ok, so that no state of the latch feeds back into the lines. The help of vcp is a copy of its branch at the same density, joined to vcp during the boost, and holds vcp at its value, so that its end kicks bn by only a few mV. Every off branch is pulled to the rails. The noise and loop-gain decks reach their operating points at the four corners and the seven crossings without a nodeset. pok comes 0.42 to 0.87 us after en, after a supply ramp and after a cold enable at every corner, without a second edge, and every sample that ready marked in the short decks was within 0.21 mV of its settled value. With en at the worst clock phase, ready comes at the fifth falling edge after en (2.49 us), or at the fourth where pok comes within 0.49 us. vbn sets pok at ss_cold and ss_hot. It returns through the long switch xin from the degenerated diode line, and xin stays long, since kill holds bn at vss in power-down and a wider switch would leak at zero gate-source voltage.
 
    ==========  ===============  ==============  ==============  ==============
    corner      ready after      ready after     held samples,   held samples,

@@ -114,7 +114,7 @@ Four further targets record design checks that no row of the specification cover
 |---|---|---|
 | sh_ota | circuits/sh_ota.spice | folded-cascode OTA, pfet_01v8_lvt input pair in its own n-well, resistor-degenerated NMOS sinks, gain-boosted NMOS cascodes with band-limited boosters, tail kill device; written as the transistor units and resistor segments that are drawn |
 | sh_cmfb | circuits/sh_cmfb.spice | switched-capacitor common-mode feedback with lvt transmission-gate refresh switches |
-| sh_bias | circuits/sh_bias.spice | mirrors from iref, replicas built from the OTA's own units and resistor segments, vbcm from a replica of half an OTA side, so that the output common mode sits at vcm, vcmx, hold caps and isolation for power-down, a wake boost that brings the current-source gates back from vdd after a supply ramp, pok that waits for the held lines from above and from below and for the sink line and then holds until power-down |
+| sh_bias | circuits/sh_bias.spice | mirrors from iref, replicas built from the OTA's own units and resistor segments, vbcm from a replica of half an OTA side, so that the output common mode sits at vcm, vcmx, hold caps and isolation for power-down, wake boosts that bring the current-source and cascode gate lines back from the rails, pok that waits for the held lines from above and from below and for the sink line and then holds until power-down |
 | sh_array | circuits/sh_array.spice | C1a, C1b, C2 and C3 of each side from 0.5 pF cap_mim_m3_1 units, lvt transmission gates, bottom-plate sampling, reset switches (typed out by scripts/gen_array.py) |
 | sh_core | circuits/sh_core.spice, layout/sh_core.tcl | sh_ota, sh_cmfb and sh_array as one drawn cell, which every bench simulates from its extraction with parallel units merged |
 | sh_phases | circuits/sh_phases.spice | non-overlapping p1, p1e and p2 with complements and range-gated copies, the end of p1 and the start of p2 timed from the clock by poly RC delays, p2r also in reset so that reset sets the charge of C1b (typed out by scripts/gen_phases.py) |
