@@ -25,12 +25,12 @@ Each block's shortest bench was run once at the crossings of the specification's
    * - fs_hot
      - fs, 1.71 V, 85 C
 
-Commit: 900c73e. Items not met or not run: 1.
+Commit: 19f8012. Items not met or not run: 1.
 
 stb (sh_ota, sh_cmfb)
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim benches/crossings.toml stb --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 3 --out build/crossings/stb`` exited with 0.
+``signoff sim benches/crossings.toml stb --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/stb`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -41,17 +41,17 @@ stb (sh_ota, sh_cmfb)
      - Status
    * - phase_margin
      - fs_hot gain=2
-     - 88.644 deg (at least 60)
+     - 88.7262 deg (at least 60)
      - met on the schematic
    * - cm_phase_margin
      - ss_cold_rclow gain=2
-     - 89.8966 deg (at least 45)
+     - 89.7639 deg (at least 45)
      - met on the schematic
 
 start (sh_bias)
 ~~~~~~~~~~~~~~~
 
-``signoff sim benches/crossings.toml start --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 3 --out build/crossings/start`` exited with 0.
+``signoff sim benches/crossings.toml start --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/start`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -60,19 +60,19 @@ start (sh_bias)
      - Where
      - Figure
      - Status
-   * - startup
-     - fs_hot
-     - 3.5055 us (at most 10)
-     - met on the schematic
    * - ready_valid
      - ss_cold
      - 0 (at most 0)
+     - met on the schematic
+   * - startup
+     - ss_cold
+     - 2.0055 us (at most 10)
      - met on the schematic
 
 phases (sh_phases)
 ~~~~~~~~~~~~~~~~~~
 
-``signoff sim benches/crossings.toml phases --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 3 --out build/crossings/phases`` exited with 0.
+``signoff sim benches/crossings.toml phases --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/phases`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ phases (sh_phases)
 func (sh_core, sh_seq)
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim benches/crossings.toml func --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 3 --out build/crossings/func`` exited with 0.
+``signoff sim benches/crossings.toml func --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/func`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -128,33 +128,33 @@ func (sh_core, sh_seq)
      - Status
    * - output_cm
      - ff_hot_rchigh
-     - 9.48675 mV (at most 25)
+     - 9.17479 mV (at most 25)
      - met on the schematic
    * - gain_range2
      - sf_cold
-     - 2.000609 (at least 1.98, at most 2.02)
+     - 2.000604 (at least 1.98, at most 2.02)
      - met on the schematic
    * - gain_range2_tt
      - sf_cold
-     - 2.000609 (at least 1.98, at most 2.02)
+     - 2.000604 (at least 1.98, at most 2.02)
      - met on the schematic
    * - gain_range1
      - sf_hot
-     - 1.000156 (at least 0.99, at most 1.01)
+     - 1.000158 (at least 0.99, at most 1.01)
      - met on the schematic
    * - function
      - ss_cold
-     - 0.08364977 mV (at most 1.2)
+     - 0.08361544 mV (at most 1.2)
      - met on the schematic
    * - function_tt
      - ss_cold
-     - 0.08364977 mV (at most 1.2)
+     - 0.08361544 mV (at most 1.2)
      - met on the schematic
 
 wake (sh_seq, sh_bias)
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim benches/crossings.toml wake --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 3 --out build/crossings/wake`` exited with 0.
+``signoff sim benches/crossings.toml wake --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/wake`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -165,21 +165,21 @@ wake (sh_seq, sh_bias)
      - Status
    * - wake_error
      - ff_lowv_hot
-     - 0.0794 mV (at most 1.2)
+     - 0.0991 mV (at most 1.2)
      - met on the schematic
    * - wake_ready
      - ss_cold
-     - 1.9906 us (at most 3)
+     - 2.4911 us (at most 3)
      - met on the schematic
    * - wake_settled
      - ss_cold_rclow
-     - 0.0243 mV (at most 0.1)
+     - 0.0619 mV (at most 0.1)
      - met on the schematic
 
 noise (sh_ota, sh_array)
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim benches/crossings.toml noise --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 3 --out build/crossings/noise`` exited with 0.
+``signoff sim benches/crossings.toml noise --corner ss_cold,ff_lowv_hot,ss_cold_rclow,ff_hot_rchigh,sf_cold,sf_hot,fs_cold,fs_hot --samples 0 -j 8 --out build/crossings/noise`` exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -190,9 +190,9 @@ noise (sh_ota, sh_array)
      - Status
    * - noise
      - ff_lowv_hot
-     - 239.09 uVrms (at most 250)
+     - 239.088 uVrms (at most 250)
      - met on the schematic
    * - noise_stretch
      - ff_lowv_hot
-     - 239.09 uVrms (at most 180)
+     - 239.088 uVrms (at most 180)
      - missed on the schematic

@@ -145,7 +145,7 @@ Minimum, typical (tt) and maximum over the four corners, and over both ranges an
 | memory_term_tt | ≤ 0.001 | 4.6e-05 | 4.6e-05 | 4.6e-05 |  | extracted core in the whole circuit | memory |
 | core_settling | ≤ 1.2 | 0.20825 | 0.20825 | 0.59366 | mV | extracted core alone | core_step |
 
-The output common mode of every held sample that ready marks is within 25 mV of vcm (output_cm), 6.1 to 8.9 mV from it over the four corners and at most 9.5 mV at the crossings of the supply, temperature, process and passive ranges (func at the crossings in doc/crossings.rst). Offset is reported untrimmed, with a standard deviation of 2.23 mV over 20 fixed-seed mismatch samples at tt (ratio). ngspice draws each device's mismatch in netlist order, so a change anywhere in the netlist changes the draws, and a sigma from 20 samples has a standard error of about a sixth of its value. The OTA alone, with its bias from ideal sources, gives 1.05 mV input-referred over 20 samples (`make offset`, recorded in doc/design_notes.rst). The capacitor matching in these samples follows the kit's combined MIM model, which draws 0.47% over the square root of the area in um2 for each cap_mim_m3_1 instance, so a 2 pF capacitor has a sigma of about 0.015%. The kit's older per-device model gives 2.8%, six times more, under which C3/C2 would leave about 1.5 mV of a full step in the next sample at one sigma.
+The output common mode of every held sample that ready marks is within 25 mV of vcm (output_cm), 6.1 to 8.9 mV from it over the four corners and at most 9.2 mV at the crossings of the supply, temperature, process and passive ranges (func at the crossings in doc/crossings.rst, commit 19f8012). Offset is reported untrimmed, with a standard deviation of 2.23 mV over 20 fixed-seed mismatch samples at tt (ratio). ngspice draws each device's mismatch in netlist order, so a change anywhere in the netlist changes the draws, and a sigma from 20 samples has a standard error of about a sixth of its value. The OTA alone, with its bias from ideal sources, gives 1.05 mV input-referred over 20 samples (`make offset`, recorded in doc/design_notes.rst). The capacitor matching in these samples follows the kit's combined MIM model, which draws 0.47% over the square root of the area in um2 for each cap_mim_m3_1 instance, so a 2 pF capacitor has a sigma of about 0.015%. The kit's older per-device model gives 2.8%, six times more, under which C3/C2 would leave about 1.5 mV of a full step in the next sample at one sigma.
 
 Noise is an estimate from .noise of the frozen hold-phase and sample-phase networks plus the kT/C of each sampling phase, since ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
