@@ -137,7 +137,7 @@ First enable after a supply ramp
    The figures are from the wake bench (``signoff sim signoff/samplehold.toml wake --corner CORNER``), en to ready and the worst held sample from 3 us after en. The first marked sample of the first bench's cold enable now comes 2.30 us after en at ss_hot, against 3.3 us before, and its worst marked sample is 0.38 mV at tt in range 1 (first, every corner, both ranges). The startup figure is 2.01 us at every corner, against 2.51 to 3.01 us before (start). The droop over 100 us of power-down at ff_hot is 0.035 mV on vbp and 0.71 mV on vbn (bias_droop), the power-down current 0.060 uA at ff_hot (pd), the active current 493.9 uA at tt (active), the noise 238.5 uVrms at ff_hot (noise), as before, and the phase margins 88.7 and 90.0 degrees at ff_hot (stb), within 0.2 degrees of before. On the landed circuit the droop deck stopped with a time step too small at ff_hot, so there is no figure of vbp's droop with the old switch.
 
 Sink watch stuck under mismatch
-   In the CI run of 19f8012 one of the twenty mismatch samples of the ratio bench held the stage in reset, and gain_ratio read 0.567 from outputs that never left zero (ratio, tt, sample 15). sink sat at 0.84 V with vbn equal to bn, so ok and pok never rose. The watch compared a 0.42/4 um device on vbn with 0.9 times the same device on bn, which trips 25 mV below bn at tt with a spread of 9.1 mV rms, from 1.0 to 43.3 mV over 100 seeds of the kit's mismatch model (a DC sweep of the watch alone, tt). The watch was the same before the wake boosts, and the netlist's new devices changed the draws. It now uses 1/8 um devices and a mirror ratio of 0.75 from three and four 1/4 um units, and trips 54 to 66 mV below bn over the four corners, 58.4 mV at tt with a spread of 3.6 mV rms and at least 47.4 mV over the same 100 seeds. pok comes earlier with vbn further from its value, 0.57 us after en at ss_cold after the ramp against 0.85 us, and vbn is within 0.3 mV of its value 2 us after en, before ready (short decks, ss_cold). The twenty samples of the ratio bench and forty more (``--seed 2``) all reach ready, with gain ratios of 1.9997 to 2.0004 (ratio, tt).
+   In the CI run of 94a800f one of the twenty mismatch samples of the ratio bench held the stage in reset, and gain_ratio read 0.567 from outputs that never left zero (ratio, tt, sample 15). sink sat at 0.84 V with vbn equal to bn, so ok and pok never rose. The watch compared a 0.42/4 um device on vbn with 0.9 times the same device on bn, which trips 25 mV below bn at tt with a spread of 9.1 mV rms, from 1.0 to 43.3 mV over 100 seeds of the kit's mismatch model (a DC sweep of the watch alone, tt). The watch was the same before the wake boosts, and the netlist's new devices changed the draws. It now uses 1/8 um devices and a mirror ratio of 0.75 from three and four 1/4 um units, and trips 54 to 66 mV below bn over the four corners, 58.4 mV at tt with a spread of 3.6 mV rms and at least 47.4 mV over the same 100 seeds. pok comes earlier with vbn further from its value, 0.57 us after en at ss_cold after the ramp against 0.85 us, and vbn is within 0.3 mV of its value 2 us after en, before ready (short decks, ss_cold). The twenty samples of the ratio bench and forty more (``--seed 2``) all reach ready, with gain ratios of 1.9997 to 2.0004 (ratio, tt).
 
 Benches
 -------

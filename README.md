@@ -20,7 +20,7 @@ With C3 equal to C2 it is a delay of one period with gain C1/C2. The output move
 
 ## Results
 
-Every figure below comes from `make test` run by .ci/run in a fresh clone of commit 23cca7c, in which both configurations gave SIGNOFF PASS with every row met and every planted fault caught, typed out by scripts/results_table.py from that run's build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv. Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only, with each group of parallel units merged into one instance; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The model rows come from the real-number model fitted at each corner, the logic rows from Icarus and the flow rows from the routed sequencer. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three. doc/datasheet.md gives the same figures as minimum, typical and maximum.
+Every figure below, unless another run is named beside it, comes from `make test` run by .ci/run in a fresh clone of commit 23cca7c, in which both configurations gave SIGNOFF PASS with every row met and every planted fault caught, typed out by scripts/results_table.py from that run's build/signoff/samplehold/spec/values.csv and build/signoff/core/spec/values.csv. Each entry is the worst case at that corner over both ranges and both signs where the row has them; a range is given for rows with two limits and for mismatch samples. Every bench that contains the core simulates it from its extraction, capacitance only, with each group of parallel units merged into one instance; sh_bias, sh_phases and sh_seq are schematics with the estimated wire loads of sh_top. signoff labels such figures "on the schematic" because those blocks are not drawn, and row core_settling, which holds the core alone, "on the layout". The model rows come from the real-number model fitted at each corner, the logic rows from Icarus and the flow rows from the routed sequencer. The stretch rows gate nothing; sfdr_stretch is met at every corner and noise_stretch is missed at three. doc/datasheet.md gives the same figures as minimum, typical and maximum.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -68,6 +68,8 @@ Every figure below comes from `make test` run by .ci/run in a fresh clone of com
 | memory_term | ≤ 0.001 |  | 4e-05 | 3.2e-05 | 3.6e-05 | 8e-06 | model |
 | memory_term_tt | ≤ 0.001 |  | 4.6e-05 |  |  |  | memory |
 | core_settling | ≤ 1.2 | mV | 0.2082 | 0.2232 | 0.5937 | 0.2755 | core_step |
+
+wake_ready, wake_error and wake_settled in this table were measured before the wake boost, on a wake bench that held only a wake after 100 us of power-down entered from a run. The bench now also holds the first enable 100 us after a supply ramp with en low, with en 10 ns after a falling clock edge, and its rows take the worse of the two records. That first enable takes up to 2.49 us from en to ready, against 1.99 us after a run (wake_ready 2.4911 us at ss_cold, wake at the crossings in doc/crossings.rst, commit 19f8012). Over both records at those crossings wake_error is at most 0.099 mV and wake_settled at most 0.062 mV.
 
 ## Use
 

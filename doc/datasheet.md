@@ -82,15 +82,15 @@ range is registered at each falling clock edge, at the start of a sample phase, 
 
 ## Power-down and wake-up
 
-With en low the sequencer stops the phases with every array switch open and raises pd. The bias block holds the gates of the OTA's current sources on capacitors and cuts every current path, and iref may be turned off. The clock may keep running, since only the sequencer's clock gate sees it. A supply ramp with en low is a power-down too, in which the hold capacitor of the current-source gates carries them up to vdd, and the first enable after it is a wake like any other. When en rises, the bias returns, a wake boost brings the current-source gates back to their value from either side, and pok rises once the held current-source and sink lines are near their diode lines and holds until the next power-down. The sequencer holds the stage in reset for one period with the phases running, which also sets the charge of the C1b section that range 1 leaves idle, releases it at the start of a sample phase, and raises ready at the end of the first hold phase.
+With en low the sequencer stops the phases with every array switch open and raises pd. The bias block holds the gates of the OTA's current sources on capacitors and cuts every current path, and iref may be turned off. The clock may keep running, since only the sequencer's clock gate sees it. A supply ramp with en low is a power-down too, in which the hold capacitor of the current-source gates carries them up to vdd. The first enable after it brings them back from the rail, and its pok and ready come later than in a wake after a run (table below). When en rises, the bias returns, a wake boost brings the current-source gates back to their value from either side, and pok rises once the held current-source and sink lines are near their diode lines and holds until the next power-down. The sequencer holds the stage in reset for one period with the phases running, which also sets the charge of the C1b section that range 1 leaves idle, releases it at the start of a sample phase, and raises ready at the end of the first hold phase.
 
 | parameter | min | typ | max | unit | source |
 |---|---|---|---|---|---|
-| en to ready after 100 us of power-down (wake_ready, at most 3) | 1.990 | 1.990 | 1.991 | us | extracted core in the whole circuit |
-| error of the held samples from 3 us after en (wake_error, at most 1.2) | 0.028 | 0.052 | 0.079 | mV | extracted core in the whole circuit |
+| en to ready after 100 us of power-down entered from a run (wake_ready, at most 3), measured before the wake boost | 1.990 | 1.990 | 1.991 | us | extracted core in the whole circuit |
+| en to ready, first enable 100 us after a supply ramp with en low, en 10 ns after a falling clock edge (wake_ready, at most 3) | | | 2.491 | us | extracted core in the whole circuit at the crossings, commit 19f8012 |
+| error of the held samples from 3 us after en, wake after a run (wake_error, at most 1.2), measured before the wake boost | 0.028 | 0.052 | 0.079 | mV | extracted core in the whole circuit |
 | error of every sample that ready marks, both ranges, cold enable and after power-down (first_sample, at most 1.2) | 0.14 | 0.37 | 0.37 | mV | extracted core in the whole circuit |
 | supply current in power-down, clock running, iref off (pd_current, at most 1) | 0.0165 | 0.0192 | 0.0602 | uA | extracted core in the whole circuit |
-| en to pok, cold enable | 1072 | 1205 | 1553 | ns | whole circuit, fitted by the model bench |
 | supply ramp to settled bias lines and output (startup, at most 10) | 2.51 | 3.01 | 3.01 | us | extracted core in the whole circuit |
 | samples that ready marks while more than 1.2 mV from settled, after a supply ramp (ready_valid, at most 0) | 0 | 0 | 0 | | extracted core in the whole circuit |
 
@@ -145,7 +145,7 @@ Minimum, typical (tt) and maximum over the four corners, and over both ranges an
 | memory_term_tt | ≤ 0.001 | 4.6e-05 | 4.6e-05 | 4.6e-05 |  | extracted core in the whole circuit | memory |
 | core_settling | ≤ 1.2 | 0.20825 | 0.20825 | 0.59366 | mV | extracted core alone | core_step |
 
-The output common mode of every held sample that ready marks is within 25 mV of vcm (output_cm), 6.1 to 8.9 mV from it over the four corners and at most 9.2 mV at the crossings of the supply, temperature, process and passive ranges (func at the crossings in doc/crossings.rst, commit 19f8012). Offset is reported untrimmed, with a standard deviation of 2.23 mV over 20 fixed-seed mismatch samples at tt (ratio). ngspice draws each device's mismatch in netlist order, so a change anywhere in the netlist changes the draws, and a sigma from 20 samples has a standard error of about a sixth of its value. The OTA alone, with its bias from ideal sources, gives 1.05 mV input-referred over 20 samples (`make offset`, recorded in doc/design_notes.rst). The capacitor matching in these samples follows the kit's combined MIM model, which draws 0.47% over the square root of the area in um2 for each cap_mim_m3_1 instance, so a 2 pF capacitor has a sigma of about 0.015%. The kit's older per-device model gives 2.8%, six times more, under which C3/C2 would leave about 1.5 mV of a full step in the next sample at one sigma.
+wake_ready, wake_error and wake_settled in this table were measured before the wake boost, on a wake bench that held only a wake after a run. The bench now also holds the first enable 100 us after a supply ramp with en low and takes the worse of the two records. That first enable takes up to 2.49 us from en to ready (2.4911 us at ss_cold), and over both records wake_error is at most 0.099 mV and wake_settled at most 0.062 mV (wake at the crossings in doc/crossings.rst, commit 19f8012). The output common mode of every held sample that ready marks is within 25 mV of vcm (output_cm), 6.1 to 8.9 mV from it over the four corners and at most 9.2 mV at the crossings of the supply, temperature, process and passive ranges (func at the crossings in doc/crossings.rst, commit 19f8012). Offset is reported untrimmed, with a standard deviation of 2.23 mV over 20 fixed-seed mismatch samples at tt (ratio). ngspice draws each device's mismatch in netlist order, so a change anywhere in the netlist changes the draws, and a sigma from 20 samples has a standard error of about a sixth of its value. The OTA alone, with its bias from ideal sources, gives 1.05 mV input-referred over 20 samples (`make offset`, recorded in doc/design_notes.rst). The capacitor matching in these samples follows the kit's combined MIM model, which draws 0.47% over the square root of the area in um2 for each cap_mim_m3_1 instance, so a 2 pF capacitor has a sigma of about 0.015%. The kit's older per-device model gives 2.8%, six times more, under which C3/C2 would leave about 1.5 mV of a full step in the next sample at one sigma.
 
 Noise is an estimate from .noise of the frozen hold-phase and sample-phase networks plus the kT/C of each sampling phase, since ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
@@ -180,7 +180,7 @@ model/sh_model.sv computes each held sample from the stage equation with the gai
 | model against transistors, 64-point record | mVrms | 0.091 | 0.181 | 0.096 | 0.051 |
 | samples to recover from 1.5 times full scale |  | 1 | 1 | 1 | 1 |
 
-The wake time is that of a cold enable, from en to pok. Over the held samples of the 64-point record the model agrees with the transistors within 0.19 mV rms (model_agreement). Run alone with C3/C2 of 0.5, 0.75 and 1.25, the pole of its step response matches 1 - C3/C2 within 1.5e-10 (model_pole). Long records on the model are in doc/model_records.rst.
+The wake time is that of a cold enable, from en to pok, fitted before the wake boost; it does not hold for the present bias block, whose pok rises sooner after a cold enable (doc/design_notes.rst, "First enable after a supply ramp"). Over the held samples of the 64-point record the model agrees with the transistors within 0.19 mV rms (model_agreement). Run alone with C3/C2 of 0.5, 0.75 and 1.25, the pole of its step response matches 1 - C3/C2 within 1.5e-10 (model_pole). Long records on the model are in doc/model_records.rst.
 
 The model holds no distortion term and no start-up tail of the offset. Reset sets the charge of C1b, which is idle in range 1, so the first samples after a cold enable carry only a residue of its start-up state, at most about 0.4 mV at the first marked sample in range 1 and fading by about 0.88 a period. The first-sample row includes it and the model does not.
 
@@ -194,7 +194,7 @@ Full-scale settling steps in both ranges at the slowest corner:
 
 ![spectrum](spectrum.png)
 
-Wake-up after 100 us of power-down, with ready:
+Wake-up after 100 us of power-down entered from a run, with ready, drawn from the run of 23cca7c before the wake boost; `make plots` now draws the first enable 100 us after a supply ramp with en low:
 
 ![wake-up](wake.png)
 
